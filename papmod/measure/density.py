@@ -1,0 +1,44 @@
+from .table import MeasureError, crossings, read_table, sample
+
+COLUMNS = ["time", "clk", "rst", "bit", "vin", "vref", "vdd", "cycles"]
+
+
+def bit_density(table):
+    """Share of ones in the bitstream, counted from the first decision after reset."""
+    time, vdd = table["time"], table["vdd"][0]
+    threshold = vdd / 2
+    releases = crossings(time, table["rst"], threshold, rising=False)
+    if not releases:
+        raise MeasureError("RST never falls")
+    rises = [t for t in crossings(time, table["clk"], threshold, rising=True) if t > releases[0]]
+    falls = crossings(time, table["clk"], threshold, rising=False)
+    cycles = int(table["cycles"][0])
+    reads = []
+    for rise in rises:
+        later = [t for t in falls if t > rise]
+        if later:
+            reads.append(later[0])
+    if len(reads) < cycles:
+        raise MeasureError(f"{len(reads)} decisions recorded, {cycles} wanted")
+    ones = 0
+    for at in reads[:cycles]:
+        level = sample(time, table["bit"], at)
+        if 0.3 * vdd < level < 0.7 * vdd:
+            raise MeasureError(f"BIT at {level:.3f} V, no logic level, at {at:g} s")
+        ones += level > threshold
+    return ones / cycles
+
+
+def measure(table):
+    value = bit_density(table)
+    ideal = (1 + table["vin"][0] / table["vref"][0]) / 2
+    return {
+        "value": value,
+        "ideal": ideal,
+        "signed_error": value - ideal,
+        "error": abs(value - ideal),
+    }
+
+
+def run(folder):
+    return measure(read_table(folder / "density.dat", COLUMNS))

@@ -1,0 +1,370 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from papmod.measure import commonmode, density, drift, power, settling, stability
+from papmod.measure.table import MeasureError, average, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 1 / 2.048e6
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    text = " ".join(names) + "\n" + "".join(" ".join(f"{v:.12e}" for v in row) + "\n" for row in rows)
+    path.write_text(text)
+    return path
+
+
+def clock(time, delay=0.0):
+    return [1.8 if ((t - delay) % PERIOD) < PERIOD / 2 else 0.0 for t in time]
+
+
+def grid(stop, points_per_cycle=40):
+    count = int(stop / PERIOD * points_per_cycle)
+    return [i * stop / count for i in range(count + 1)]
+
+
+# table reading
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "none.dat", ["time"])
+
+
+def test_read_table_garbled_line(tmp_path):
+    path = tmp_path / "a.dat"
+    path.write_text("time v\n0 1\n1e-9 x\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["time", "v"])
+
+
+def test_read_table_short_line(tmp_path):
+    path = tmp_path / "a.dat"
+    path.write_text("time v\n0 1\n1e-9\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["time", "v"])
+
+
+def test_read_table_missing_column(tmp_path):
+    path = write(tmp_path / "a.dat", {"time": [0, 1], "v": [0, 1]})
+    with pytest.raises(MeasureError):
+        read_table(path, ["time", "w"])
+
+
+def test_average_trapezoid():
+    time = [0.0, 1.0, 3.0]
+    value = [0.0, 2.0, 2.0]
+    assert average(time, value, 0.0, 3.0) == pytest.approx(5.0 / 3.0)
+    assert average(time, value, 0.5, 1.0) == pytest.approx(1.5)
+
+
+# density
+
+def density_table(bits, vin, release=3.2 * PERIOD):
+    stop = release + (len(bits) + 2) * PERIOD
+    time = grid(stop, 20)
+    first_rise = math.ceil(release / PERIOD) * PERIOD
+    level = []
+    for t in time:
+        k = math.floor((t - first_rise - 50e-9) / PERIOD)
+        level.append(1.8 * bits[k] if 0 <= k < len(bits) else 0.9 if k >= len(bits) else 0.0)
+    return {
+        "time": time,
+        "clk": clock(time),
+        "rst": [1.8 if t < release else 0.0 for t in time],
+        "bit": level,
+        "vin": [vin] * len(time),
+        "vref": [0.8] * len(time),
+        "vdd": [1.8] * len(time),
+        "cycles": [len(bits)] * len(time),
+    }
+
+
+def test_density_known_answer():
+    bits = [1, 1, 1, 0] * 25
+    figures = density.measure(read_like(density_table(bits, 0.4)))
+    assert figures["value"] == pytest.approx(0.75)
+    assert figures["ideal"] == pytest.approx(0.75)
+    assert figures["error"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_density_error_sign_both_ways():
+    low = density.measure(read_like(density_table([1, 0, 0, 0] * 25, 0.0)))
+    high = density.measure(read_like(density_table([1, 1, 1, 0] * 25, 0.0)))
+    assert low["signed_error"] == pytest.approx(-0.25)
+    assert high["signed_error"] == pytest.approx(0.25)
+    assert low["error"] == pytest.approx(0.25)
+    assert high["error"] == pytest.approx(0.25)
+
+
+def test_density_counts_from_release():
+    # read at CLK fall: a read at the rise would take the bit before and give 0.75
+    table = density_table([1] * 4 + [0] * 4, 0.0)
+    table["cycles"] = [4] * len(table["time"])
+    assert density.measure(read_like(table))["value"] == 1.0
+
+
+def test_density_short_record_fails():
+    table = density_table([1, 0] * 10, 0.0)
+    table["cycles"] = [400] * len(table["time"])
+    with pytest.raises(MeasureError):
+        density.measure(read_like(table))
+
+
+def test_density_mid_rail_bit_fails():
+    table = density_table([1, 0] * 10, 0.0)
+    table["bit"] = [0.9] * len(table["time"])
+    with pytest.raises(MeasureError):
+        density.measure(read_like(table))
+
+
+def read_like(columns):
+    return {name: list(values) for name, values in columns.items()}
+
+
+# settling
+
+def settling_table(step, tau, gain_input=-1.6):
+    stop = 3 * PERIOD
+    time = [i * 0.25e-9 for i in range(int(stop / 0.25e-9))]
+    start = 737.5e-9
+    end = 971.5e-9
+    v1 = []
+    for t in time:
+        if t < start:
+            v1.append(0.0)
+        elif t < end:
+            v1.append(step * (1 - math.exp(-(t - start) / tau)))
+        else:
+            v1.append(v1[-1])
+    p2 = [1.8 if start <= t < end else 0.0 for t in time]
+    return {
+        "time": time,
+        "p2": p2,
+        "v1": v1,
+        "ustep": [gain_input] * len(time),
+        "tstep": [start + 10e-9] * len(time),
+        "vdd": [1.8] * len(time),
+    }
+
+
+def test_settling_exponential():
+    tau = 20e-9
+    figures = settling.measure(settling_table(-0.4, tau))
+    # 0.1% of the settled step: tau ln(1000), a little less because the final value is not the asymptote
+    assert figures["t_settle_ns"] == pytest.approx(tau * math.log(1000) * 1e9, rel=0.02)
+    assert figures["step_gain"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_settling_sign_and_speed():
+    fast = settling.measure(settling_table(0.4, 10e-9, gain_input=1.6))
+    slow = settling.measure(settling_table(0.4, 20e-9, gain_input=1.6))
+    assert fast["step_gain"] == pytest.approx(0.25, rel=1e-3)
+    assert slow["t_settle_ns"] == pytest.approx(2 * fast["t_settle_ns"], rel=0.03)
+
+
+def test_settling_flat_output_fails():
+    table = settling_table(0.0, 10e-9)
+    with pytest.raises(MeasureError):
+        settling.measure(table)
+
+
+# drift
+
+def drift_table(slope, settle=10, cycles=32):
+    stop = (settle + cycles + 4) * PERIOD
+    time = grid(stop, 20)
+    release = 1.25 * PERIOD
+    # held output, a staircase that moves in each phase 2
+    v1 = [0.01 + slope * max(0, math.floor((t - release) / PERIOD)) for t in time]
+    return {
+        "time": time,
+        "clk": clock(time),
+        "rst": [1.8 if t < release else 0.0 for t in time],
+        "v1": v1,
+        "vdd": [1.8] * len(time),
+        "settle": [settle] * len(time),
+        "cycles": [cycles] * len(time),
+        "ratio": [0.25] * len(time),
+    }
+
+
+@pytest.mark.parametrize("slope", [0.5e-3, -0.5e-3])
+def test_drift_known_answer(slope):
+    figures = drift.measure(drift_table(slope))
+    assert figures["drift_uv"] == pytest.approx(slope * 1e6, rel=1e-6)
+    assert figures["vos_mv"] == pytest.approx(slope / 0.25 * 1e3, rel=1e-6)
+
+
+def test_drift_short_record_fails():
+    table = drift_table(1e-4, settle=10, cycles=32)
+    table["cycles"] = [64] * len(table["time"])
+    with pytest.raises(MeasureError):
+        drift.measure(table)
+
+
+# power
+
+def test_power_average_known_answer():
+    time = grid(4 * PERIOD)
+    table = {
+        "time": time,
+        "t_from": [PERIOD] * len(time),
+        "t_to": [3 * PERIOD] * len(time),
+        "p_vdd": [0.9e-3 if c > 0 else 0.1e-3 for c in clock(time)],
+        "p_ref": [2e-5] * len(time),
+    }
+    figures = power.measure(table, ["vdd", "ref"])
+    assert figures["vdd_mw"] == pytest.approx(0.5, rel=0.02)
+    assert figures["total_mw"] == pytest.approx(0.52, rel=0.02)
+
+
+def test_power_without_columns_fails(tmp_path):
+    write(tmp_path / "power.dat", {"time": [0, 1], "t_from": [0, 0], "t_to": [1, 1]})
+    with pytest.raises(MeasureError):
+        power.run(tmp_path)
+
+
+# phase margin
+
+def loop_gain(dc, poles, frequencies):
+    values = []
+    for f in frequencies:
+        t = complex(dc)
+        for pole in poles:
+            t /= 1 + 1j * f / pole
+        values.append(t)
+    return values
+
+
+def frequencies():
+    return [1e3 * 10 ** (i / 40) for i in range(6 * 40 + 1)]
+
+
+def test_phase_margin_two_poles():
+    f = frequencies()
+    t = loop_gain(1000.0, [10e3, 10e6], f)
+    # unity gain near 10 MHz: second pole gives about 45 degrees there
+    crossing = next(x for x, v in zip(f, t) if abs(v) < 1)
+    margin = stability.phase_margin(f, [v.real for v in t], [v.imag for v in t])
+    expected = 180 - math.degrees(math.atan(crossing / 10e3) + math.atan(crossing / 10e6))
+    assert margin == pytest.approx(expected, abs=1.0)
+    assert 45 < margin < 60
+
+
+def test_phase_margin_single_pole_is_ninety():
+    f = frequencies()
+    t = loop_gain(1000.0, [10e3], f)
+    assert stability.phase_margin(f, [v.real for v in t], [v.imag for v in t]) == pytest.approx(90, abs=0.5)
+
+
+def test_phase_margin_positive_feedback_fails():
+    f = frequencies()
+    t = [-v for v in loop_gain(1000.0, [10e3, 10e6], f)]
+    with pytest.raises(MeasureError):
+        stability.phase_margin(f, [v.real for v in t], [v.imag for v in t])
+
+
+def test_phase_margin_no_crossing_fails():
+    f = frequencies()
+    t = loop_gain(0.5, [10e3], f)
+    with pytest.raises(MeasureError):
+        stability.phase_margin(f, [v.real for v in t], [v.imag for v in t])
+
+
+def write_loop(folder, name, poles):
+    f = frequencies()
+    t = loop_gain(1000.0, poles, f)
+    write(folder / f"loop_{name}.dat", {"frequency": f, "tre": [v.real for v in t], "tim": [v.imag for v in t]})
+
+
+@pytest.mark.parametrize("order", [(1e6, 30e6), (30e6, 1e6)])
+def test_stability_takes_worst_phase(tmp_path, order):
+    write_loop(tmp_path, "int1_phi1", [1e3, order[0]])
+    write_loop(tmp_path, "int1_phi2", [1e3, order[1]])
+    for name in ("int2_phi1", "int2_phi2", "cm_int1", "cm_int2"):
+        write_loop(tmp_path, name, [1e3, 100e6])
+    figures = stability.run(tmp_path)
+    worse = min(figures["pm_int1_phi1_deg"], figures["pm_int1_phi2_deg"])
+    assert figures["pm_int1_deg"] == worse
+    assert worse < 60
+    assert figures["pm_int2_deg"] > 80
+
+
+def test_stability_missing_loop_fails(tmp_path):
+    write_loop(tmp_path, "int1_phi1", [1e3, 1e6])
+    with pytest.raises(MeasureError):
+        stability.run(tmp_path)
+
+
+# common mode
+
+def startup_table(error1, error2):
+    time = grid(4 * PERIOD)
+    ripple = [0.01 if c > 0 else -0.01 for c in clock(time)]
+    return {
+        "time": time,
+        "cm1": [0.9 + error1 + r for r in ripple],
+        "cm2": [0.9 + error2 - r for r in ripple],
+        "vcm": [0.9] * len(time),
+        "t_check": [3 * PERIOD] * len(time),
+        "period": [PERIOD] * len(time),
+    }
+
+
+@pytest.mark.parametrize("errors", [(0.005, -0.030), (-0.030, 0.005)])
+def test_startup_takes_worst_magnitude(errors):
+    figures = commonmode.startup(startup_table(*errors))
+    assert figures["cm_error_mv"] == pytest.approx(30.0, rel=0.02)
+    assert figures["cm1_error_signed_mv"] == pytest.approx(errors[0] * 1e3, rel=0.02, abs=0.2)
+
+
+def reset_table(offset):
+    time = grid(5 * PERIOD)
+    release = 1.05 * PERIOD
+    p2 = [0.0 if c > 0 else 1.8 for c in clock(time)]
+    return {
+        "time": time,
+        "p2": p2,
+        "rst": [1.8 if t < release else 0.0 for t in time],
+        "xcm": [0.2 + (offset if t < 2 * PERIOD else 0.0) for t in time],
+        "vcmi": [0.2] * len(time),
+        "vdd": [1.8] * len(time),
+    }
+
+
+@pytest.mark.parametrize("offset", [0.3, -0.3])
+def test_reset_first_phase_two(offset):
+    figures = commonmode.reset(reset_table(offset))
+    assert figures["cm_error_mv"] == pytest.approx(300.0, rel=1e-6)
+    assert figures["cm_error_signed_mv"] == pytest.approx(offset * 1e3, rel=1e-6)
+
+
+def test_reset_without_release_fails():
+    table = reset_table(0.0)
+    table["rst"] = [1.8] * len(table["time"])
+    with pytest.raises(MeasureError):
+        commonmode.reset(table)
+
+
+# command line
+
+def test_command_fails_on_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "papmod.measure", "density", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "density.dat" in result.stderr
+
+
+def test_command_prints_figures(tmp_path):
+    write(tmp_path / "density.dat", density_table([1, 1, 1, 0] * 25, 0.4))
+    result = subprocess.run([sys.executable, "-m", "papmod.measure", "density", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "error = 0\n" in result.stdout
+    assert "value = 0.75\n" in result.stdout
