@@ -91,6 +91,12 @@ def test_density_known_answer():
     assert figures["value"] == pytest.approx(0.75)
     assert figures["ideal"] == pytest.approx(0.75)
     assert figures["error"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["code"] == 2 ** 22
+
+
+@pytest.mark.parametrize("value, word", [(0.0, -(2 ** 23)), (1.0, 2 ** 23 - 1), (0.5, 0), (0.25, -(2 ** 22))])
+def test_density_code(value, word):
+    assert density.code(value) == word
 
 
 def test_density_error_sign_both_ways():

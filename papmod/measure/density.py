@@ -29,6 +29,11 @@ def bit_density(table):
     return ones / cycles
 
 
+def code(value):
+    """Output word of a decimator at this density: +-2^23 at +-full scale, saturating."""
+    return max(-(2 ** 23), min(2 ** 23 - 1, round((2 * value - 1) * 2 ** 23)))
+
+
 def measure(table):
     value = bit_density(table)
     ideal = (1 + table["vin"][0] / table["vref"][0]) / 2
@@ -37,6 +42,7 @@ def measure(table):
         "ideal": ideal,
         "signed_error": value - ideal,
         "error": abs(value - ideal),
+        "code": code(value),
     }
 
 

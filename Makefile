@@ -1,0 +1,25 @@
+VIN ?= 0.4
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: convert check test signoff setup
+
+# modulator on transistors at tt for one DC input
+convert: setup
+	signoff sim signoff/papmod.toml density --corner tt --at vin=$(VIN)
+
+check: test signoff
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@set -e; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config; \
+	done
+
+setup:
+	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
+	@command -v signoff >/dev/null || { echo "signoff is missing: the sign-off command must be installed" >&2; exit 1; }
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
