@@ -1,0 +1,204 @@
+switches: on-resistance of bsw, the virtual-ground nmos and the dac gates
+
+.param per=488.28125n
+.param ton=240n
+
+VDD vdd 0 {vdd}
+
+* enable, high 240 ns of each clock period
+VEN enx 0 pulse(0 {vdd} 10n 1n 1n {ton} {per})
+VENB enbx 0 pulse({vdd} 0 10n 1n 1n {ton} {per})
+REN enx en 50
+RENB enbx enb 50
+
+* bsw from 0.5 to 1.3 V
+* Each output carries the 2 pF sampling capacitor with its bottom plate (2.3 pF in all) and draws
+* about 15 uA through 5 kohm from 0.1 V above its input.
+VA0 ax0 0 0.5
+RA0 ax0 a0 1k
+XS0 a0 b0 en enb vdd 0 bsw
+CB0 b0 0 2.3p
+RB0 b0 c0 5k
+VC0 c0 0 0.6
+
+VA1 ax1 0 0.6
+RA1 ax1 a1 1k
+XS1 a1 b1 en enb vdd 0 bsw
+CB1 b1 0 2.3p
+RB1 b1 c1 5k
+VC1 c1 0 0.7
+
+VA2 ax2 0 0.7
+RA2 ax2 a2 1k
+XS2 a2 b2 en enb vdd 0 bsw
+CB2 b2 0 2.3p
+RB2 b2 c2 5k
+VC2 c2 0 0.8
+
+VA3 ax3 0 0.8
+RA3 ax3 a3 1k
+XS3 a3 b3 en enb vdd 0 bsw
+CB3 b3 0 2.3p
+RB3 b3 c3 5k
+VC3 c3 0 0.9
+
+VA4 ax4 0 0.9
+RA4 ax4 a4 1k
+XS4 a4 b4 en enb vdd 0 bsw
+CB4 b4 0 2.3p
+RB4 b4 c4 5k
+VC4 c4 0 1.0
+
+VA5 ax5 0 1.0
+RA5 ax5 a5 1k
+XS5 a5 b5 en enb vdd 0 bsw
+CB5 b5 0 2.3p
+RB5 b5 c5 5k
+VC5 c5 0 1.1
+
+VA6 ax6 0 1.1
+RA6 ax6 a6 1k
+XS6 a6 b6 en enb vdd 0 bsw
+CB6 b6 0 2.3p
+RB6 b6 c6 5k
+VC6 c6 0 1.2
+
+VA7 ax7 0 1.2
+RA7 ax7 a7 1k
+XS7 a7 b7 en enb vdd 0 bsw
+CB7 b7 0 2.3p
+RB7 b7 c7 5k
+VC7 c7 0 1.3
+
+VA8 ax8 0 1.3
+RA8 ax8 a8 1k
+XS8 a8 b8 en enb vdd 0 bsw
+CB8 b8 0 2.3p
+RB8 b8 c8 5k
+VC8 c8 0 1.4
+
+* virtual-ground switch
+* This is the nmos that int1 places at each summing node, at VCMI with its gate driven to VDD.
+VCMI vcmix 0 0.2
+RCMI vcmix vcmi 200
+XVG vcmi en x 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CX x 0 2p $ top plate of the sampling capacitor
+RX x cx 5k
+VCX cx 0 0.3
+
+* dac gates
+* REFP is tried at 1.3 V and 0.9 V with Y set, REFN at 0.5 V and 0.9 V with Y clear. Each output
+* carries the sampling capacitor's bottom plate (2.3 pF).
+VHI hix 0 {vdd}
+RHI hix hi 50
+VLO lox 0 0
+RLO lox lo 50
+
+VP1 rp1x 0 1.3
+RP1 rp1x rp1 200
+VN1 rn1x 0 0.5
+RN1 rn1x rn1 200
+XD1 o1 rp1 rn1 hi lo en vdd 0 dac
+CO1 o1 0 2.3p
+RO1 o1 co1 5k
+VCO1 co1 0 1.4
+
+VP2 rp2x 0 0.9
+RP2 rp2x rp2 200
+VN2 rn2x 0 0.9
+RN2 rn2x rn2 200
+XD2 o2 rp2 rn2 hi lo en vdd 0 dac
+CO2 o2 0 2.3p
+RO2 o2 co2 5k
+VCO2 co2 0 1.0
+
+VP3 rp3x 0 1.3
+RP3 rp3x rp3 200
+VN3 rn3x 0 0.5
+RN3 rn3x rn3 200
+XD3 o3 rp3 rn3 lo hi en vdd 0 dac
+CO3 o3 0 2.3p
+RO3 o3 co3 5k
+VCO3 co3 0 0.6
+
+VP4 rp4x 0 0.9
+RP4 rp4x rp4 200
+VN4 rn4x 0 0.9
+RN4 rn4x rn4 200
+XD4 o4 rp4 rn4 lo hi en vdd 0 dac
+CO4 o4 0 2.3p
+RO4 o4 co4 5k
+VCO4 co4 0 1.0
+
+.control
+set num_threads=1
+save v(a0) v(b0) v(c0) v(a1) v(b1) v(c1) v(a2) v(b2) v(c2) v(a3) v(b3) v(c3) v(a4) v(b4) v(c4) v(a5) v(b5) v(c5) v(a6) v(b6) v(c6) v(a7) v(b7) v(c7) v(a8) v(b8) v(c8) v(vcmi) v(x) v(cx) v(rp1) v(o1) v(co1) v(rp2) v(o2) v(co2) v(rn3) v(o3) v(co3) v(rn4) v(o4) v(co4)
+tran 1n 1.22u 0 2n
+
+* resistance 10 ns before the end of the third on phase
+foreach k 0 1 2 3 4 5 6 7 8
+  meas tran sa$k find v(a$k) at=1.217u
+  meas tran sb$k find v(b$k) at=1.217u
+  meas tran sc$k find v(c$k) at=1.217u
+  let r$k = (sb$k - sa$k) / ((sc$k - sb$k) / 5k)
+end
+let bsw_ohm = r0
+let least = r0
+foreach k 1 2 3 4 5 6 7 8
+  if r$k > bsw_ohm
+    let bsw_ohm = r$k
+  end
+  if r$k < least
+    let least = r$k
+  end
+end
+
+meas tran vga find v(vcmi) at=1.217u
+meas tran vgb find v(x) at=1.217u
+meas tran vgc find v(cx) at=1.217u
+let vg_ohm = (vgb - vga) / ((vgc - vgb) / 5k)
+
+foreach k 1 2
+  meas tran pa$k find v(rp$k) at=1.217u
+  meas tran pb$k find v(o$k) at=1.217u
+  meas tran pc$k find v(co$k) at=1.217u
+  let p$k = (pb$k - pa$k) / ((pc$k - pb$k) / 5k)
+end
+let refp_ohm = p1
+if p2 > p1
+  let refp_ohm = p2
+end
+
+foreach k 3 4
+  meas tran na$k find v(rn$k) at=1.217u
+  meas tran nb$k find v(o$k) at=1.217u
+  meas tran nc$k find v(co$k) at=1.217u
+  let n$k = (nb$k - na$k) / ((nc$k - nb$k) / 5k)
+end
+let refn_ohm = n3
+if n4 > n3
+  let refn_ohm = n4
+end
+
+* A failed measure is already an error. A resistance that is not positive, which only a broken
+* bench gives, is made one here.
+if least <= 0 | vg_ohm <= 0 | p1 <= 0 | p2 <= 0 | n3 <= 0 | n4 <= 0
+  echo resistance not positive
+  let stop = no_such_vector
+else
+  foreach k 0 1 2 3 4 5 6 7 8
+    let level = r$k
+    echo bsw_ohm_step$k = $&level
+  end
+  echo refp_1v3_ohm = $&p1
+  echo refp_0v9_ohm = $&p2
+  echo refn_0v5_ohm = $&n3
+  echo refn_0v9_ohm = $&n4
+  echo bsw_ohm = $&bsw_ohm
+  echo vg_ohm = $&vg_ohm
+  echo refp_ohm = $&refp_ohm
+  echo refn_ohm = $&refn_ohm
+end
+.endc
+
+.end
