@@ -1,0 +1,36 @@
+papmod density: whole modulator, 400 cycles from reset at a DC input
+.include sources.spice
+VIP inp_s 0 {0.9 + vin/2}
+VIN inn_s 0 {0.9 - vin/2}
+.include $ROOT/blocks/dsm2.spice
+* integrator states agree with the default trtol within 2 mV over 12 cycles, in two thirds of the time
+.options trtol=20
+.param vin=0.4 refp_v=1.3 refn_v=0.5
+.param cycles=400 trst={3*per + 20n}
+
+XDUT inp inn refp refn vcm vcmi ibias clk rst bit vdd 0 dsm2
+CBIT bit 0 20f
+
+.csparam vin_c={vin}
+.csparam vref_c={refp_v - refn_v}
+.csparam cycles_c={cycles}
+.csparam vdd_c={vdd}
+.csparam stop_c={trst + (cycles + 1.5)*per}
+.save v(clk) v(rst) v(bit)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n $&stop_c 0 5n
+let clk = v(clk)
+let rst = v(rst)
+let bit = v(bit)
+let vin = 0*time + vin_c
+let vref = 0*time + vref_c
+let vdd = 0*time + vdd_c
+let cycles = 0*time + cycles_c
+wrdata density.dat clk rst bit vin vref vdd cycles
+rusage time
+.endc
+.end

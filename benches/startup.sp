@@ -1,0 +1,33 @@
+papmod startup: whole modulator, supply and bias ramp over 10 us with the clock running
+.include sources.spice
+.include $ROOT/blocks/dsm2.spice
+* integrator states agree with the default trtol within 2 mV over 12 cycles, in two thirds of the time
+.options trtol=20
+.param vdd0=0 ib0=0 tramp=10u
+.param refp_v=1.3 refn_v=0.5
+* no reset: the common-mode loops must start on their own
+.param trst=0
+
+VIP inp_s 0 0.9
+VIN inn_s 0 0.9
+
+XDUT inp inn refp refn vcm vcmi ibias clk rst bit vdd 0 dsm2
+CBIT bit 0 20f
+
+.csparam check_c={tramp + 50u}
+.csparam per_c={per}
+.save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm_s)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n $&check_c 0 5n
+let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
+let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2
+let vcm = v(vcm_s)
+let t_check = 0*time + check_c
+let period = 0*time + per_c
+wrdata startup.dat cm1 cm2 vcm t_check period
+.endc
+.end
