@@ -1,7 +1,7 @@
 .subckt int1 INP INN OUTP OUTN REFP REFN VCM VCMI Y YB RST IB P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
 
 * ota, outp - outn = a (inp - inn), so side p feeds its inn
-XOTA NN NP OUTP OUTN VCM IB P1 P1B P2 P2B VDD VSS ota
+XOTA NN NP OUTP OUTN VCM IB P1 P1B P2 P2B RSTS RSTSB VDD VSS ota
 
 * bottom-plate sampling, input gates open on the delayed phase
 XSIP INP BP P1D P1DB VDD VSS bsw
@@ -37,9 +37,15 @@ XMRAP AP RST VCMI VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XMRAN AN RST VCMI VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRHP HP RST VCMI VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRHN HN RST VCMI VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSOUT OUTP OUTN RST RSTB VDD VSS bsw
-XMRIP RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRIN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* a bsw held on from power-up never lifts its gate, so the output short is refreshed
+* by closing it only in phi1 of each reset cycle
+XSOUT OUTP OUTN RSTS RSTSB VDD VSS bsw
+XMRG1 RSTSB RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG2 RSTSB P1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG3 RSTSB RST RSN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG4 RSN P1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG5 RSTS RSTSB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRG6 RSTS RSTSB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * side p: Cs1, four units
 XCSP1 TP BP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -1,0 +1,129 @@
+* ota: gain over the output range, gbw into the int1 phase 2 load, power
+
+.subckt unit2p top bot
+XC1 top bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC2 top bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC3 top bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC4 top bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+.ends unit2p
+
+* int1 in phase 2, seen from one output
+* the plate that faced the ota input ends on 0.6 pF, the gate capacitance of one input device
+.subckt phase2 out x n vcmi ref
+XCI1A x out unit2p
+XCI1B x out unit2p
+XCI1C x out unit2p
+XCI1D x out unit2p
+XC4 n x unit2p
+XCS1 x ref unit2p
+XC3 vcmi out unit2p
+CBI1 out 0 1.2p
+CB4 x 0 0.3p
+CB3 out 0 0.3p
+CWO out 0 20f
+CWX x 0 10f
+CIN n vcmi 0.6p
+RX x vcmi 1g
+RN n vcmi 1g
+.ends phase2
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vcm vcms 0 0.9
+Rcm vcms vcm 200
+Vcmi vcmis 0 0.2
+Rcmi vcmis vcmi 200
+Vrefp refps 0 1.3
+Rrefp refps refp 200
+Ibias 0 ibias 10u
+Rbias ibias 0 1meg
+
+* phase 2 held
+Vp1 p1s 0 0
+Rp1 p1s p1 50
+Vp1b p1bs 0 {vdd}
+Rp1b p1bs p1b 50
+Vp2 p2s 0 {vdd}
+Rp2 p2s p2 50
+Vp2b p2bs 0 0
+Rp2b p2bs p2b 50
+
+* other bias outputs to their own supply
+Vaux vaux 0 {vdd}
+Rib2 vaux ib2 80k
+Ribc vaux ibc 160k
+
+Xbias ibias ib1 ib2 ibc vdd 0 bias
+Xota inp inn outp outn vcm ib1 p1 p1b p2 p2b 0 vdd vdd 0 ota
+Xloadp outp xp np vcmi refp phase2
+Xloadn outn xn nn vcmi refp phase2
+
+* differential servo, sets the output level and opens above a microhertz
+Vlevel level 0 0
+Eod vod 0 outp outn 1
+Gdm 0 dms level vod 1u
+Rdm dms 0 1e9
+Cdm dms 0 1
+Einp ipd vcmi dms 0 0.5
+Einn ind vcmi dms 0 -0.5
+Vacp ipa ipd dc 0 ac 0.5
+Vacn ina ind dc 0 ac -0.5
+Rinp ipa inp 1k
+Rinn ina inn 1k
+
+* common-mode servo standing in for the cmfb at dc
+* the sc cmfb node has no dc path, so the servo reaches it through an inductor that is open in every analysis.
+Eocm ocm 0 vol='(v(outp)+v(outn))/2'
+Gcm 0 cms ocm vcm 1u
+Rcms cms 0 1e9
+Ccms cms 0 1
+Lcms cms xota.cmc 1e12
+
+.control
+set num_threads=1
+save vdd ibias outp outn inp inn xota.cmc xota.vbref vdd#branch
+
+* idle power of the int1 instance and its bias share
+tran 2n 2u 0 5n
+meas tran idd avg vdd#branch from=1u to=2u
+meas tran vbias avg v(ibias) from=1u to=2u
+meas tran vsup avg v(vdd) from=1u to=2u
+let power = (-idd*vsup + 10e-6*vbias)*1e3
+echo "power_mw = $&power"
+
+* offset that the sc cmfb leaves on the output common mode, cmc against its reference
+op
+let cmoffset = (v(xota.cmc)-v(xota.vbref))*1e3
+echo "cm_offset_mv = $&cmoffset"
+
+* least gain over the output range
+set gainlow = 1000
+foreach level -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
+  alter vlevel dc = $level
+  op
+  let miss = abs(v(outp)-v(outn)-$level)
+  if (miss > 1e-3)
+    echo "error: output level $level not reached"
+    quit 1
+  end
+  ac lin 1 1 1
+  let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+  if (gain < $gainlow)
+    set gainlow = "$&gain"
+  end
+end
+echo "gain_db = $gainlow"
+
+* gbw and open-loop phase margin at the balanced point
+alter vlevel dc = 0
+ac dec 40 1k 1g
+let loop = (v(outp)-v(outn))/(v(inp)-v(inn))
+let phdeg = 180 + cph(loop)*180/pi
+meas ac gbw when vdb(loop)=0
+meas ac pm find phdeg when vdb(loop)=0
+let gbwm = gbw/1e6
+echo "gbw_mhz = $&gbwm"
+echo "pm_deg = $&pm"
+.endc
+
+.end
