@@ -6,7 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # modulator on transistors at tt for one DC input
 convert: setup
-	signoff sim signoff/papmod.toml density --corner tt --at vin=$(VIN)
+	rm -rf build/convert
+	signoff sim signoff/papmod.toml density --corner tt --at vin=$(VIN) -j 1 --out build/convert
+	$(PYTHON) -m papmod.measure density build/convert/spec/density/tt_vin_*
 
 check: test signoff
 

@@ -5,6 +5,8 @@ VIN inn_s 0 {0.9 - vin/2}
 .include $ROOT/blocks/dsm2.spice
 * integrator states agree with the default trtol within 2 mV over 12 cycles, in two thirds of the time
 .options trtol=20
+* klu ran 12 modulator cycles at tt in 18 s, the default solver in 25 s
+.options klu
 .param vin=0.4 refp_v=1.3 refn_v=0.5
 .param cycles=400 trst={3*per + 20n}
 

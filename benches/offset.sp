@@ -1,10 +1,13 @@
 papmod offset: first integrator drift with the input at common mode and both dac branches at vcm
 .include sources.spice
+* klu, as in the density bench
+.options klu
 VIP inp_s 0 {0.9 + vin/2}
 VIN inn_s 0 {0.9 - vin/2}
 .param vin=0 refp_v=0.9 refn_v=0.9
 .param settle=10 cycles=32 trst={3*per + 20n}
-.options reltol=1e-4
+* default reltol: on one mismatch sample at tt, reltol 1e-3, 1e-4 and 1e-5 read within 40 uV
+* of each other, far under the 0.5 mV row, and 1e-4 takes two and a half times as long
 
 XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
 XBIAS ibias ib1 ib2 ibc vdd 0 bias

@@ -3,6 +3,8 @@ papmod power: whole modulator at -6 dBFS, average over 100 cycles after 50
 .include $ROOT/blocks/dsm2.spice
 * integrator states agree with the default trtol within 2 mV over 12 cycles, in two thirds of the time
 .options trtol=20
+* klu, as in the density bench
+.options klu
 .param refp_v=1.3 refn_v=0.5 trst={3*per + 20n}
 .param fin=16k
 
@@ -15,13 +17,14 @@ CBIT bit 0 20f
 
 .csparam from_c={trst + 50*per}
 .csparam to_c={trst + 150*per}
+.csparam stop_c={trst + 150*per + 20n}
 .save v(vdd) i(VDD) v(refp_s) i(VRP) v(refn_s) i(VRN) v(vcm_s) i(VCM) v(vcmi_s) i(VCMI)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n $&to_c 0 5n
+tran 1n $&stop_c 0 5n
 let p_vdd = -v(vdd)*i(VDD)
 let p_refp = -v(refp_s)*i(VRP)
 let p_refn = -v(refn_s)*i(VRN)

@@ -1,5 +1,7 @@
 papmod reset: first integrator's summing nodes in the first phi2 after RST falls
 .include sources.spice
+* klu, as in the density bench
+.options klu
 .include $ROOT/blocks/dsm2.spice
 .param refp_v=1.3 refn_v=0.5 trst={3*per + 20n}
 

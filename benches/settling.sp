@@ -1,5 +1,7 @@
 papmod settling: first integrator, ten running cycles, then -0.8 V against y = +1
 .include sources.spice
+* klu, as in the density bench
+.options klu
 .param refp_v=1.3 refn_v=0.5 trst={3*per + 20n}
 .param tstep={13*per}
 .options reltol=1e-4
@@ -44,7 +46,7 @@ CLV1N v1n 0 20f
 
 .csparam vdd_c={vdd}
 .csparam tstep_c={tstep + 3*per/4}
-.csparam stop_c={tstep + per}
+.csparam stop_c={tstep + per + 20n}
 .save v(p2) v(v1p) v(v1n)
 
 .control

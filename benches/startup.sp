@@ -3,6 +3,8 @@ papmod startup: whole modulator, supply and bias ramp over 10 us with the clock 
 .include $ROOT/blocks/dsm2.spice
 * integrator states agree with the default trtol within 2 mV over 12 cycles, in two thirds of the time
 .options trtol=20
+* klu, as in the density bench
+.options klu
 .param vdd0=0 ib0=0 tramp=10u
 .param refp_v=1.3 refn_v=0.5
 * no reset: the common-mode loops must start on their own

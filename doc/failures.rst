@@ -29,3 +29,86 @@ Switch bench printed a default value
 When a measure failed, the first switches bench printed ``bsw_ohm = 0`` beside the errors. The
 worst value now starts from the first measured one, so a missing measure leaves no number and the
 run fails.
+
+OTA bandwidth short at ss, 125 C
+--------------------------------
+With an 80 uA tail the GBW into int1's phase-2 load was 13.9 MHz at ss, 1.62 V, 125 C, because
+the real load with its bottom plates is about 5.5 pF rather than 4.7 pF. The tail was raised to
+100 uA and the input pair widened to 300/0.5, which gives 17.0 MHz at 0.27 mW at tt.
+
+OTA gain lost at the top of the swing
+-------------------------------------
+The first OTA gave 50.7 dB at 1.3 V out at ss, 125 C. The stacked cascode bias left 0.28 V
+across the PMOS current sources, and their cascodes went into triode. Single diodes run denser
+than the cascodes, wider cascodes and a longer input device raised the least gain to 64.7 dB.
+
+Common-mode offset of the CMFB reference
+----------------------------------------
+The tail replica that sets the CMFB reference had narrower fingers and other drain voltages than
+the tail, which left -23 to +5 mV on the output common mode. A cascode under the replica's sink,
+an l = 1 tail and a trimmed replica width bring it within 6.7 mV.
+
+Stability deck fell back to a transient operating point
+-------------------------------------------------------
+With four servoed OTAs the operating point failed and ngspice silently took a transient one, so
+the loop gains were false. A servo gain of 1e3 and node guesses make it converge directly.
+
+Sign of the injected current in the loop-gain deck
+--------------------------------------------------
+The current ratio of the double injection was first taken with the wrong sign, which showed the
+common-mode loops at -180 degrees at 1 kHz. Checked against an RC loop with a known loop gain,
+the ratio is the current returned over the current injected, both into the same node.
+
+Output short held on from power-up
+----------------------------------
+The reset switches of the outputs are ``bsw`` gates. With RST high from power-up their enable
+never fell, the bootstrap capacitors never charged, and only the PMOS halves conducted, so the
+output common mode sat at 0.72 V during reset at tt. The output short and the tie to VCM now close
+only in phase 1 of each reset cycle, so each bootstrap capacitor recharges in phase 2.
+
+CMFB too slow to settle in reset
+--------------------------------
+The SC CMFB moves its control node by about a third of its error each cycle. From a rail at
+power-up, three reset cycles left the output common mode 80 mV off at ff_hot, and the summing
+nodes followed it when RST fell (reset row 82 mV). RST now ties one output to VCM and sets the
+control node to the replica level, so the loop leaves reset settled. The reset row is 24 to 34 mV
+at every corner.
+
+Clock generator delay spread
+----------------------------
+The first delay chains of 0.42/1 inverters varied 2.3 times over process, supply and
+temperature, so at ff, 1.98 V, -40 C the delayed phase lagged by 1.65 ns and the gap was 1.87 ns.
+Stages of 1/2.5 devices at l = 1 vary 2.07 times. Six of them set a lag of 2.2 to 4.6 ns. The gap
+chain has eight, which leaves at least 4.4 ns of gap at the signed-off corners.
+
+Comparator latch starved
+------------------------
+With 1.5/1.5 PMOS diode loads the preamplifier outputs sat at 0.57 V at tt, because long
+pfet_01v8 devices have a threshold near 1 V. The NMOS latch pair then had about 0.1 V of
+overdrive and decisions took 32 ns. The latch has a PMOS input pair driven by the load diodes'
+source-gate voltage, and a 4/1 diode drives an 8/0.3 pair, so the latch starts at 13 to 22 uA.
+
+Comparator trip points set by the solver
+----------------------------------------
+At reltol = 1e-4 and a preamplifier gain of 1.4 the trip points moved by 0.3 mV with only the
+saved nodes changed, so the 0.1 mV test failed. The preamplifier gain is now 6 to 8 and the deck
+runs at reltol = 1e-5.
+
+Comparator bench stepped over its stop times
+--------------------------------------------
+At ff, 1.62 V, 125 C a ``stop when time = t`` was stepped over, and the decisions were read late.
+The bench clears old stops, stops at the first step past each time, and checks how late it was.
+
+Modulator transient too slow for CI
+-----------------------------------
+A first whole-modulator run took 3.4 s of one core per cycle at tt, because a transient with no
+maximum step took 1 ns steps throughout, and the default truncation tolerance cut steps at every
+switch edge. A 5 ns maximum step with breakpoints at the clock edges and ``trtol=20`` in the
+400-cycle benches bring it to the figures of the README's bench table. Over 12 cycles the
+integrator states agree with the default tolerance within 2 mV.
+
+Settling record ended inside the step
+-------------------------------------
+The first settling bench stopped exactly one period after the step cycle began, a few ns before
+phase 2 fell, so the measurement found no end of the phase and failed. The record now runs 20 ns
+past that period.
