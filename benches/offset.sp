@@ -49,5 +49,6 @@ let settle = 0*time + settle_c
 let cycles = 0*time + cycles_c
 let ratio = 0*time + 0.25
 wrdata offset.dat clk rst v1 vdd settle cycles ratio
+rusage time
 .endc
 .end

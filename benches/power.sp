@@ -33,5 +33,6 @@ let p_vcmi = -v(vcmi_s)*i(VCMI)
 let t_from = 0*time + from_c
 let t_to = 0*time + to_c
 wrdata power.dat t_from t_to p_vdd p_refp p_refn p_vcm p_vcmi
+rusage time
 .endc
 .end

@@ -27,5 +27,6 @@ let xcm = (v(xdut.xint1.xp) + v(xdut.xint1.xn))/2
 let vcmi = v(vcmi)
 let vdd = 0*time + vdd_c
 wrdata reset.dat p2 rst xcm vcmi vdd
+rusage time
 .endc
 .end

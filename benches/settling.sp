@@ -60,5 +60,6 @@ let ustep = 0*time - 1.6
 let tstep = 0*time + tstep_c
 let vdd = 0*time + vdd_c
 wrdata settle.dat p2 v1 ustep tstep vdd
+rusage time
 .endc
 .end

@@ -31,5 +31,6 @@ let vcm = v(vcm_s)
 let t_check = 0*time + check_c
 let period = 0*time + per_c
 wrdata startup.dat cm1 cm2 vcm t_check period
+rusage time
 .endc
 .end
