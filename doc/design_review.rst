@@ -8,8 +8,9 @@ review of the plan, checked against the circuits as built. Rows B1 to B3 are fau
 kind found while the first circuits were simulated, kept here because they changed the plan.
 
 The state column reads *covered* when the named bench runs in CI at every corner and holds its
-row, *pending* when the row runs but is listed in ``signoff/pending`` with its reason, and *later*
-when the part that the test needs is not built yet.
+row, *pending* when the figure is measured but listed in ``signoff/pending`` with its reason, and
+*later* when the part that the test needs is not built yet. Every bench named here runs on the
+schematic with estimated wire loads, since no block is drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -89,15 +90,19 @@ when the part that the test needs is not built yet.
      - serious
      - GBW at least 15 MHz into int1's phase-2 load at ss, 1.62 V, 125 C. The OTA has a 100 uA
        tail.
-     - The locked ``settling`` row at -40 and 125 C on every corner.
-     - see the pending list
+     - The locked ``settling`` row at -40 and 125 C on every corner, 175.7 ns at ss, 1.62 V,
+       125 C on the schematic. The OTA's GBW there is 15.9 MHz (``signoff sim signoff/papmod.toml ota
+       --corner ss_cold --at temp=125``).
+     - covered on the schematic, extracted waits for the layout
    * - R10
      - CI time: 23 runs of 400 cycles and 90 offset runs at about 1 s a cycle.
      - serious for the aim
      - A maximum transient step of 5 ns with breakpoints at the clock edges. The 400-cycle
        benches run with ``trtol=20``.
-     - One 400-cycle ``density`` run at tt and at ss_cold, recorded in the README's bench table.
-     - see the README
+     - One 400-cycle ``density`` run at tt and at ss_cold, recorded in the README's bench table:
+       1.19 s of one core a cycle at ss_cold and 1.18 s at tt in ``make check``, which took 23
+       minutes on 8 cores.
+     - pending, over the 1 s budget
    * - S1
      - The offset bench sets REFP = REFN = VCM = 0.9 V. At ss_cold the plain reference gates
        do not conduct there, the bottom plate of Cs1 follows its top plate, and an offset reads

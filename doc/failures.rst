@@ -34,13 +34,16 @@ OTA bandwidth short at ss, 125 C
 --------------------------------
 With an 80 uA tail the GBW into int1's phase-2 load was 13.9 MHz at ss, 1.62 V, 125 C, because
 the real load with its bottom plates is about 5.5 pF rather than 4.7 pF. The tail was raised to
-100 uA and the input pair widened to 300/0.5, which gives 17.0 MHz at 0.27 mW at tt.
+100 uA and the input pair widened to 300/0.5, which gives 15.9 MHz there, with the reset devices
+added since (``signoff sim signoff/papmod.toml ota --corner ss_cold --at temp=125``), at 0.27 mW
+at tt.
 
 OTA gain lost at the top of the swing
 -------------------------------------
 The first OTA gave 50.7 dB at 1.3 V out at ss, 125 C. The stacked cascode bias left 0.28 V
 across the PMOS current sources, and their cascodes went into triode. Single diodes run denser
-than the cascodes, wider cascodes and a longer input device raised the least gain to 64.7 dB.
+than the cascodes, wider cascodes and a longer input device raised the least gain to 63.8 dB
+at ss, 1.62 V, 125 C (same command).
 
 Common-mode offset of the CMFB reference
 ----------------------------------------
