@@ -1,11 +1,11 @@
 # papmod
 
 papmod is telemetry ADC IP for a power-management chip on SKY130. It is a second-order, one-bit,
-fully differential switched-capacitor delta-sigma modulator running at a 2.048 MHz clock, with a
-Haug-Maloberti-Temes auto-zeroed first integrator so that the OTA's offset and finite gain do not
-reach the code. A sinc3 decimator in SystemVerilog turns the bitstream into 24-bit words at
-OSR 256 or 64. The analog circuits are hand-written SPICE on sky130A's nfet_01v8, pfet_01v8 and
-cap_mim_m3_1, simulated in ngspice.
+fully differential switched-capacitor delta-sigma modulator running at a 2.048 MHz clock. Its
+first integrator is a Haug-Maloberti-Temes auto-zeroed integrator, which cancels the OTA's offset
+and finite-gain error, because that offset reaches the code unshaped. A sinc3 decimator in
+SystemVerilog will turn the bitstream into 24-bit words at OSR 256 or 64. The analog circuits are
+hand-written SPICE on sky130A's nfet_01v8, pfet_01v8 and cap_mim_m3_1, simulated in ngspice.
 
 ```
 INP,INN --> int1 (HMT) --v1--> int2 --v2--> comp --Y,YB--+--> BIT
