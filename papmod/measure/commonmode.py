@@ -1,4 +1,4 @@
-from .table import MeasureError, average, crossings, read_table, window
+from .table import MeasureError, average, crossings, read_table, reset_release, window
 
 STARTUP = ["time", "cm1", "cm2", "vcm", "t_check", "period"]
 RESET = ["time", "p2", "rst", "xcm", "vcmi", "vdd"]
@@ -19,10 +19,8 @@ def startup(table):
 def reset(table):
     """Worst summing-node common-mode error in the first phase 2 after RST falls, its first tenth left out."""
     time, threshold = table["time"], table["vdd"][0] / 2
-    releases = crossings(time, table["rst"], threshold, rising=False)
-    if not releases:
-        raise MeasureError("RST never falls")
-    starts = [t for t in crossings(time, table["p2"], threshold, rising=True) if t > releases[0]]
+    release = reset_release(table)
+    starts = [t for t in crossings(time, table["p2"], threshold, rising=True) if t > release]
     if not starts:
         raise MeasureError("no phase 2 after RST falls")
     stops = [t for t in crossings(time, table["p2"], threshold, rising=False) if t > starts[0]]

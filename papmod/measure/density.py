@@ -1,4 +1,4 @@
-from .table import MeasureError, crossings, read_table, sample
+from .table import MeasureError, crossings, read_table, reset_release, sample
 
 COLUMNS = ["time", "clk", "rst", "bit", "vin", "vref", "vdd", "cycles"]
 
@@ -7,10 +7,8 @@ def bit_density(table):
     """Share of ones in the bitstream, counted from the first decision after reset."""
     time, vdd = table["time"], table["vdd"][0]
     threshold = vdd / 2
-    releases = crossings(time, table["rst"], threshold, rising=False)
-    if not releases:
-        raise MeasureError("RST never falls")
-    rises = [t for t in crossings(time, table["clk"], threshold, rising=True) if t > releases[0]]
+    release = reset_release(table)
+    rises = [t for t in crossings(time, table["clk"], threshold, rising=True) if t > release]
     falls = crossings(time, table["clk"], threshold, rising=False)
     cycles = int(table["cycles"][0])
     reads = []

@@ -1,4 +1,4 @@
-from .table import MeasureError, crossings, read_table, sample
+from .table import MeasureError, crossings, read_table, reset_release, sample
 
 COLUMNS = ["time", "clk", "rst", "v1", "vdd", "settle", "cycles", "ratio"]
 
@@ -6,10 +6,8 @@ COLUMNS = ["time", "clk", "rst", "v1", "vdd", "settle", "cycles", "ratio"]
 def drift_per_cycle(table):
     """Least-squares slope of the held output, sampled at each CLK fall after the settling cycles."""
     time, threshold = table["time"], table["vdd"][0] / 2
-    releases = crossings(time, table["rst"], threshold, rising=False)
-    if not releases:
-        raise MeasureError("RST never falls")
-    falls = [t for t in crossings(time, table["clk"], threshold, rising=False) if t > releases[0]]
+    release = reset_release(table)
+    falls = [t for t in crossings(time, table["clk"], threshold, rising=False) if t > release]
     settle, cycles = int(table["settle"][0]), int(table["cycles"][0])
     if cycles < 2 or len(falls) < settle + cycles + 1:
         raise MeasureError(f"{len(falls)} cycles recorded, {settle + cycles + 1} wanted")

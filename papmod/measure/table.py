@@ -47,6 +47,14 @@ def crossings(time, signal, level, rising):
     return found
 
 
+def reset_release(table):
+    """Time at which RST falls through half the supply."""
+    releases = crossings(table["time"], table["rst"], table["vdd"][0] / 2, rising=False)
+    if not releases:
+        raise MeasureError("RST never falls")
+    return releases[0]
+
+
 def sample(time, signal, at):
     """Linear interpolation of signal at time at."""
     if not time[0] <= at <= time[-1]:
