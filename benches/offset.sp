@@ -12,20 +12,8 @@ VIN inn_s 0 {0.9 - vin/2}
 XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
 XBIAS ibias ib1 ib2 ibc vdd 0 bias
 XINT1 inp inn v1p v1n refp refn vcm vcmi y yb rst ib1 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
-* next stage as load: int2's sampling network, its summing nodes taken as vcmi
-XLSP v1p lbp p1d p1db vdd 0 bsw
-XLSN v1n lbn p1d p1db vdd 0 bsw
-XLSH lbp lbn p2d p2db vdd 0 bsw
-XLCP1 ltp lbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XLCP2 ltp lbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XLCN1 ltn lbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XLCN2 ltn lbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XLTP ltp vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLTN ltn vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CLBP lbp 0 15f
-CLBN lbn 0 15f
-CLV1P v1p 0 20f
-CLV1N v1n 0 20f
+* next stage as load
+.include int2_input.spice
 * y held as the reset preset leaves it
 VY y 0 0
 VYB yb 0 {vdd}

@@ -7,7 +7,7 @@ papmod startup: whole modulator, supply and bias ramp over 10 us with the clock 
 .options klu
 .param vdd0=0 ib0=0 tramp=10u
 .param refp_v=1.3 refn_v=0.5
-* no reset: the common-mode loops must start on their own
+* RST falls 1 ns after the start, before the supply is up, so the common-mode loops start on their own
 .param trst=0
 
 VIP inp_s 0 0.9
@@ -18,13 +18,14 @@ CBIT bit 0 20f
 
 .csparam check_c={tramp + 50u}
 .csparam per_c={per}
+.csparam stop_c={tramp + 50u + 20n}
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(vcm_s)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n $&check_c 0 5n
+tran 1n $&stop_c 0 5n
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
 let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2
 let vcm = v(vcm_s)

@@ -131,7 +131,7 @@ and stands in `signoff/pending`. The whole `make check` took 22 min 45 s on 8 co
 | folder | contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block; `dsm2.spice` wires the modulator |
-| `benches/` | ngspice decks, one a bench; `sources.spice` holds the pin drive shared by the modulator benches |
+| `benches/` | ngspice decks, one a bench; `sources.spice` holds the pin drive of the modulator benches and `int2_input.spice` the load of int1 in the offset and settling benches |
 | `papmod/measure/` | the scripts that turn simulator output into figures |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | known-answer tests of the measurements; planted faults in `tests/faults/` |
