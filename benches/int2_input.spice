@@ -1,3 +1,4 @@
+.include $ROOT/blocks/wires.spice
 * int2's sampling network as the load of int1's outputs, its summing nodes taken as vcmi
 XLSP v1p lbp p1d p1db vdd 0 bsw
 XLSN v1n lbn p1d p1db vdd 0 bsw
@@ -12,3 +13,6 @@ CLBP lbp 0 15f
 CLBN lbn 0 15f
 CLV1P v1p 0 20f
 CLV1N v1n 0 20f
+XWXLSP XLSP.bottom XLSP.gate 0 bsw_wires
+XWXLSN XLSN.bottom XLSN.gate 0 bsw_wires
+XWXLSH XLSH.bottom XLSH.gate 0 bsw_wires

@@ -55,6 +55,13 @@ Ribc vaux ibc 160k
 
 Xbias ibias ib1 ib2 ibc vdd 0 bias
 Xota inp inn outp outn vcm ib1 p1 p1b p2 p2b 0 vdd vdd 0 ota
+.include $ROOT/blocks/wires.spice
+XWxota outp outn xota.osp xota.osn xota.fp xota.fn xota.s xota.cmc 0 ota_wires
+XWxotasop xota.xsop.bottom xota.xsop.gate 0 bsw_wires
+XWxotason xota.xson.bottom xota.xson.gate 0 bsw_wires
+XWxotasvp xota.xsvp.bottom xota.xsvp.gate 0 bsw_wires
+XWxotasvn xota.xsvn.bottom xota.xsvn.gate 0 bsw_wires
+XWxotasrv xota.xsrv.bottom xota.xsrv.gate 0 bsw_wires
 Xloadp outp xp np vcmi refp phase2
 Xloadn outn xn nn vcmi refp phase2
 

@@ -1,4 +1,5 @@
 * stability: ota loop gains in each phase of both integrators, by double injection
+.include $ROOT/blocks/wires.spice
 
 .subckt cap500f top bot
 XC1 top bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -37,6 +38,7 @@ XC4 n a cap2p
 XMA a vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCI x out cap8p
 XSL out b vdd 0 vdd 0 bsw
+XWSL xsl.bottom xsl.gate 0 bsw_wires
 XLIFT out xsl.gate vdd lift
 XCS2A t b cap250f
 XCS2B t b cap250f
@@ -59,6 +61,8 @@ XMA a vdd x 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCS t b cap2p
 XMT t vdd x 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDAC b refp refn y yb vdd vdd 0 dac
+XWxdacxrefp xdac.xrefp.bottom xdac.xrefp.gate 0 bsw_wires
+XWxdacxrefn xdac.xrefn.bottom xdac.xrefn.gate 0 bsw_wires
 XC3 h out cap2p
 XMH h vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CBO out 0 1.5p
@@ -96,6 +100,8 @@ XCS1 t b cap250f
 XCS2 t b cap250f
 XCD t d cap250f
 XDAC d refp refn y yb vdd vdd 0 dac
+XWxdacxrefp xdac.xrefp.bottom xdac.xrefp.gate 0 bsw_wires
+XWxdacxrefn xdac.xrefn.bottom xdac.xrefn.gate 0 bsw_wires
 CCOMP out 0 50f
 CBO out 0 150f
 CBB b 0 75f
@@ -153,6 +159,12 @@ Xba iba ib1a ib2a ibca vdd 0 bias
 Rib2a vaux ib2a 80k
 Ribca vaux ibca 160k
 Xoa inpa inna outpa outna xsta.vcm ib1a xsta.p1 xsta.p1b xsta.p2 xsta.p2b 0 vdd vdd 0 ota
+XWxoa outpa outna xoa.osp xoa.osn xoa.fp xoa.fn xoa.s xoa.cmc 0 ota_wires
+XWxoasop xoa.xsop.bottom xoa.xsop.gate 0 bsw_wires
+XWxoason xoa.xson.bottom xoa.xson.gate 0 bsw_wires
+XWxoasvp xoa.xsvp.bottom xoa.xsvp.gate 0 bsw_wires
+XWxoasvn xoa.xsvn.bottom xoa.xsvn.gate 0 bsw_wires
+XWxoasrv xoa.xsrv.bottom xoa.xsrv.gate 0 bsw_wires
 Xsta inpa inna outpa outna vdd xoa.cmc station p1v={vdd} p2v=0
 Xnpa outpa npa xsta.vcmi vdd int1phi1
 Xnna outna nna xsta.vcmi vdd int1phi1
@@ -166,6 +178,12 @@ Xbb ibb ib1b ib2b ibcb vdd 0 bias
 Rib2b vaux ib2b 80k
 Ribcb vaux ibcb 160k
 Xob inpb innb outpb outnb xstb.vcm ib1b xstb.p1 xstb.p1b xstb.p2 xstb.p2b 0 vdd vdd 0 ota
+XWxob outpb outnb xob.osp xob.osn xob.fp xob.fn xob.s xob.cmc 0 ota_wires
+XWxobsop xob.xsop.bottom xob.xsop.gate 0 bsw_wires
+XWxobson xob.xson.bottom xob.xson.gate 0 bsw_wires
+XWxobsvp xob.xsvp.bottom xob.xsvp.gate 0 bsw_wires
+XWxobsvn xob.xsvn.bottom xob.xsvn.gate 0 bsw_wires
+XWxobsrv xob.xsrv.bottom xob.xsrv.gate 0 bsw_wires
 Xstb inpb innb outpb outnb vdd xob.cmc station p1v=0 p2v={vdd}
 Xnpb outpb npb xstb.vcmi refp refn y yb vdd int1phi2
 Xnnb outnb nnb xstb.vcmi refp refn yb y vdd int1phi2
@@ -179,6 +197,12 @@ Xbc ibc ib1c ib2c ibcc vdd 0 bias
 Rib1c vaux ib1c 80k
 Ribcc vaux ibcc 160k
 Xoc inpc innc outpc outnc xstc.vcm ib2c xstc.p1 xstc.p1b xstc.p2 xstc.p2b 0 vdd vdd 0 ota
+XWxoc outpc outnc xoc.osp xoc.osn xoc.fp xoc.fn xoc.s xoc.cmc 0 ota_wires
+XWxocsop xoc.xsop.bottom xoc.xsop.gate 0 bsw_wires
+XWxocson xoc.xson.bottom xoc.xson.gate 0 bsw_wires
+XWxocsvp xoc.xsvp.bottom xoc.xsvp.gate 0 bsw_wires
+XWxocsvn xoc.xsvn.bottom xoc.xsvn.gate 0 bsw_wires
+XWxocsrv xoc.xsrv.bottom xoc.xsrv.gate 0 bsw_wires
 Xstc inpc innc outpc outnc vdd xoc.cmc station p1v={vdd} p2v=0
 Xnpc outpc npc xstc.vcmi vdd int2phi1
 Xnnc outnc nnc xstc.vcmi vdd int2phi1
@@ -192,10 +216,17 @@ Xbd ibd ib1d ib2d ibcd vdd 0 bias
 Rib1d vaux ib1d 80k
 Ribcd vaux ibcd 160k
 Xod inpd innd outpd outnd xstd.vcm ib2d xstd.p1 xstd.p1b xstd.p2 xstd.p2b 0 vdd vdd 0 ota
+XWxod outpd outnd xod.osp xod.osn xod.fp xod.fn xod.s xod.cmc 0 ota_wires
+XWxodsop xod.xsop.bottom xod.xsop.gate 0 bsw_wires
+XWxodson xod.xson.bottom xod.xson.gate 0 bsw_wires
+XWxodsvp xod.xsvp.bottom xod.xsvp.gate 0 bsw_wires
+XWxodsvn xod.xsvn.bottom xod.xsvn.gate 0 bsw_wires
+XWxodsrv xod.xsrv.bottom xod.xsrv.gate 0 bsw_wires
 Xstd inpd innd outpd outnd vdd xod.cmc station p1v=0 p2v={vdd}
 Xnpd outpd npd bpd xstd.vcmi refp refn y yb vdd int2phi2
 Xnnd outnd nnd bnd xstd.vcmi refp refn yb y vdd int2phi2
 XSSH bpd bnd vdd 0 vdd 0 bsw
+XWxssh xssh.bottom xssh.gate 0 bsw_wires
 XLSSH bpd xssh.gate vdd lift
 LBPD xstd.vcm bpd 1e12
 LBND xstd.vcm bnd 1e12

@@ -130,6 +130,26 @@ CO4 o4 0 2.3p
 RO4 o4 co4 5k
 VCO4 co4 0 1.0
 
+* estimated wires inside each switch
+.include $ROOT/blocks/wires.spice
+XWxs0 xs0.bottom xs0.gate 0 bsw_wires
+XWxs1 xs1.bottom xs1.gate 0 bsw_wires
+XWxs2 xs2.bottom xs2.gate 0 bsw_wires
+XWxs3 xs3.bottom xs3.gate 0 bsw_wires
+XWxs4 xs4.bottom xs4.gate 0 bsw_wires
+XWxs5 xs5.bottom xs5.gate 0 bsw_wires
+XWxs6 xs6.bottom xs6.gate 0 bsw_wires
+XWxs7 xs7.bottom xs7.gate 0 bsw_wires
+XWxs8 xs8.bottom xs8.gate 0 bsw_wires
+XWxd1xrefp xd1.xrefp.bottom xd1.xrefp.gate 0 bsw_wires
+XWxd1xrefn xd1.xrefn.bottom xd1.xrefn.gate 0 bsw_wires
+XWxd2xrefp xd2.xrefp.bottom xd2.xrefp.gate 0 bsw_wires
+XWxd2xrefn xd2.xrefn.bottom xd2.xrefn.gate 0 bsw_wires
+XWxd3xrefp xd3.xrefp.bottom xd3.xrefp.gate 0 bsw_wires
+XWxd3xrefn xd3.xrefn.bottom xd3.xrefn.gate 0 bsw_wires
+XWxd4xrefp xd4.xrefp.bottom xd4.xrefp.gate 0 bsw_wires
+XWxd4xrefn xd4.xrefn.bottom xd4.xrefn.gate 0 bsw_wires
+
 .control
 set num_threads=1
 save v(a0) v(b0) v(c0) v(a1) v(b1) v(c1) v(a2) v(b2) v(c2) v(a3) v(b3) v(c3) v(a4) v(b4) v(c4) v(a5) v(b5) v(c5) v(a6) v(b6) v(c6) v(a7) v(b7) v(c7) v(a8) v(b8) v(c8) v(vcmi) v(x) v(cx) v(rp1) v(o1) v(co1) v(rp2) v(o2) v(co2) v(rn3) v(o3) v(co3) v(rn4) v(o4) v(co4)

@@ -6,8 +6,6 @@ XMP0 A ENB B VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * bootstrap capacitor
 XC0 top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, about ten times the gate load
-CBOTTOM bottom VSS 30f $ bottom plate
-CGATE gate VSS 2f $ wiring
 
 * recharge while EN is low
 * The recharge device is long because at l=0.15 its leakage drains the lifted gate within a few

@@ -1,3 +1,5 @@
+.include wires.spice
+
 .subckt int2 INP INN OUTP OUTN REFP REFN VCM VCMI Y YB RST IB P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
 
 * ota, outp - outn = a (inp - inn), so side p feeds its inn
@@ -60,5 +62,23 @@ CWDP DP VSS 10f
 CWDN DN VSS 10f
 CWOP OUTP VSS 40f
 CWON OUTN VSS 40f
+
+* estimated wires of the ota and switches inside
+XWXOTA OUTP OUTN XOTA.OSP XOTA.OSN XOTA.FP XOTA.FN XOTA.S XOTA.CMC VSS ota_wires
+XWXOTASOP XOTA.XSOP.bottom XOTA.XSOP.gate VSS bsw_wires
+XWXOTASON XOTA.XSON.bottom XOTA.XSON.gate VSS bsw_wires
+XWXOTASVP XOTA.XSVP.bottom XOTA.XSVP.gate VSS bsw_wires
+XWXOTASVN XOTA.XSVN.bottom XOTA.XSVN.gate VSS bsw_wires
+XWXOTASRV XOTA.XSRV.bottom XOTA.XSRV.gate VSS bsw_wires
+XWXSIP XSIP.bottom XSIP.gate VSS bsw_wires
+XWXSIN XSIN.bottom XSIN.gate VSS bsw_wires
+XWXSSH XSSH.bottom XSSH.gate VSS bsw_wires
+XWXSDP XSDP.bottom XSDP.gate VSS bsw_wires
+XWXSDN XSDN.bottom XSDN.gate VSS bsw_wires
+XWXDACPXREFP XDACP.XREFP.bottom XDACP.XREFP.gate VSS bsw_wires
+XWXDACPXREFN XDACP.XREFN.bottom XDACP.XREFN.gate VSS bsw_wires
+XWXDACNXREFP XDACN.XREFP.bottom XDACN.XREFP.gate VSS bsw_wires
+XWXDACNXREFN XDACN.XREFN.bottom XDACN.XREFN.gate VSS bsw_wires
+XWXSOUT XSOUT.bottom XSOUT.gate VSS bsw_wires
 
 .ends int2

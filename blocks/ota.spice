@@ -69,16 +69,4 @@ XNRC CMC RST VBREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XPRC CMC RSTB VBREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSRV VCM OUTP RST RSTB VDD VSS bsw
 
-* bottom plates and wiring
-CBCP OUTP VSS 15f
-CBCN OUTN VSS 15f
-CBSP OSP VSS 30f
-CBSN OSN VSS 30f
-CWOP OUTP VSS 10f
-CWON OUTN VSS 10f
-CWFP FP VSS 5f
-CWFN FN VSS 5f
-CWS S VSS 5f
-CWC CMC VSS 3f
-
 .ends ota
