@@ -4,6 +4,9 @@ papmod settling: first integrator, ten running cycles, then -0.8 V against y = +
 .options klu
 .param refp_v=1.3 refn_v=0.5 trst={3*per + 20n}
 .param tstep={13*per}
+* the clock stops low after the step cycle's phase 1, so its phase 2 lasts until the end of
+* the record and the output is read where it has settled
+.param clk_cycles=14 long_phase=1.2u
 .options reltol=1e-4
 
 * input steps to -0.8 V during phi2 of the cycle before the step
@@ -34,7 +37,7 @@ XINT1 inp inn v1p v1n refp refn vcm vcmi y yb rst ib1 p1 p1b p1d p1db p2 p2b p2d
 
 .csparam vdd_c={vdd}
 .csparam tstep_c={tstep + 3*per/4}
-.csparam stop_c={tstep + per + 20n}
+.csparam stop_c={tstep + per/2 + long_phase}
 .save v(p2) v(v1p) v(v1n)
 
 .control

@@ -4,6 +4,8 @@
 
 .param per={1/2.048e6}
 .param vdd0={vdd} ib0=10u tramp=10u
+* clock cycles before CLK stays low, 0 for a free-running clock
+.param clk_cycles=0
 
 VDD vdd 0 pwl(0 {vdd0} {tramp} {vdd})
 VRP refp_s 0 {refp_v}
@@ -21,7 +23,7 @@ RBIAS vdd ibias 1Meg
 RIP inp_s inp 1k
 RIN inn_s inn 1k
 
-VCLK clk_s 0 pulse(0 {vdd} 0 1n 1n {per/2 - 1n} {per})
+VCLK clk_s 0 pulse(0 {vdd} 0 1n 1n {per/2 - 1n} {per} {clk_cycles})
 RCLK clk_s clk 50
 * synchronous reset, falling 20 ns after a clock rise
 VRST rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst + 1n} 0)

@@ -135,19 +135,4 @@ CWHN HN VSS 5f
 CWOP OUTP VSS 190f
 CWON OUTN VSS 190f
 
-* estimated wires of the ota and switches inside
-XWXOTA OUTP OUTN XOTA.OSP XOTA.OSN XOTA.FP XOTA.FN XOTA.S XOTA.CMC VSS ota_wires
-XWXOTASOP XOTA.XSOP.bottom XOTA.XSOP.gate VSS bsw_wires
-XWXOTASON XOTA.XSON.bottom XOTA.XSON.gate VSS bsw_wires
-XWXOTASVP XOTA.XSVP.bottom XOTA.XSVP.gate VSS bsw_wires
-XWXOTASVN XOTA.XSVN.bottom XOTA.XSVN.gate VSS bsw_wires
-XWXOTASRV XOTA.XSRV.bottom XOTA.XSRV.gate VSS bsw_wires
-XWXSIP XSIP.bottom XSIP.gate VSS bsw_wires
-XWXSIN XSIN.bottom XSIN.gate VSS bsw_wires
-XWXDACPXREFP XDACP.XREFP.bottom XDACP.XREFP.gate VSS bsw_wires
-XWXDACPXREFN XDACP.XREFN.bottom XDACP.XREFN.gate VSS bsw_wires
-XWXDACNXREFP XDACN.XREFP.bottom XDACN.XREFP.gate VSS bsw_wires
-XWXDACNXREFN XDACN.XREFN.bottom XDACN.XREFN.gate VSS bsw_wires
-XWXSOUT XSOUT.bottom XSOUT.gate VSS bsw_wires
-
 .ends int1

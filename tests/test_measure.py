@@ -135,20 +135,20 @@ def read_like(columns):
 
 # settling
 
-def settling_table(step, tau, gain_input=-1.6):
-    stop = 3 * PERIOD
-    time = [i * 0.25e-9 for i in range(int(stop / 0.25e-9))]
+def settling_table(step, tau, gain_input=-1.6, phase=1.2e-6, record_ends_in_phase=True):
     start = 737.5e-9
-    end = 971.5e-9
+    end = start + phase
+    stop = end if record_ends_in_phase else end + 100e-9
+    time = [i * 0.25e-9 for i in range(int(stop / 0.25e-9) + 1)]
     v1 = []
     for t in time:
         if t < start:
             v1.append(0.0)
-        elif t < end:
+        elif t <= end:
             v1.append(step * (1 - math.exp(-(t - start) / tau)))
         else:
             v1.append(v1[-1])
-    p2 = [1.8 if start <= t < end else 0.0 for t in time]
+    p2 = [1.8 if start <= t < end or record_ends_in_phase and t >= start else 0.0 for t in time]
     return {
         "time": time,
         "p2": p2,
@@ -162,16 +162,32 @@ def settling_table(step, tau, gain_input=-1.6):
 def test_settling_exponential():
     tau = 20e-9
     figures = settling.measure(settling_table(-0.4, tau))
-    # 0.1% of the settled step: tau ln(1000), a little less because the final value is not the asymptote
-    assert figures["t_settle_ns"] == pytest.approx(tau * math.log(1000) * 1e9, rel=0.02)
+    assert figures["t_settle_ns"] == pytest.approx(tau * math.log(1000) * 1e9, rel=0.005)
     assert figures["step_gain"] == pytest.approx(0.25, rel=1e-3)
 
 
-def test_settling_sign_and_speed():
-    fast = settling.measure(settling_table(0.4, 10e-9, gain_input=1.6))
-    slow = settling.measure(settling_table(0.4, 20e-9, gain_input=1.6))
-    assert fast["step_gain"] == pytest.approx(0.25, rel=1e-3)
-    assert slow["t_settle_ns"] == pytest.approx(2 * fast["t_settle_ns"], rel=0.03)
+def test_settling_single_pole_past_the_limit():
+    # 30 ns settles to 0.1% in 207 ns, which the old reading against the end of a 235 ns phase gave as 197 ns
+    figures = settling.measure(settling_table(-0.4, 30e-9))
+    assert figures["t_settle_ns"] == pytest.approx(30 * math.log(1000), rel=0.005)
+    assert figures["t_settle_ns"] > 200
+
+
+def test_settling_cut_short_by_the_phase_fails():
+    with pytest.raises(MeasureError):
+        settling.measure(settling_table(-0.4, 30e-9, phase=234e-9, record_ends_in_phase=False))
+
+
+def test_settling_phase_that_falls_after_settling():
+    figures = settling.measure(settling_table(0.4, 20e-9, gain_input=1.6, record_ends_in_phase=False))
+    assert figures["t_settle_ns"] == pytest.approx(20 * math.log(1000), rel=0.005)
+
+
+@pytest.mark.parametrize("taus", [(10e-9, 20e-9), (20e-9, 10e-9)])
+def test_settling_sign_and_speed(taus):
+    first, second = (settling.measure(settling_table(0.4, tau, gain_input=1.6)) for tau in taus)
+    assert first["step_gain"] == pytest.approx(0.25, rel=1e-3)
+    assert first["t_settle_ns"] / second["t_settle_ns"] == pytest.approx(taus[0] / taus[1], rel=0.01)
 
 
 def test_settling_flat_output_fails():
