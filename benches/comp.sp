@@ -4,19 +4,13 @@ comp trip points by bisection over clock cycles, decision time and power
 .param lead = 10n
 .param release = {lead + 2*period + 20n}
 
-* clock from the real generator, on its own supply
-Vclock_supply vdd_clock 0 {vdd}
-Vclock clock 0 pulse(0 {vdd} {lead} 1n 1n {period/2 - 1n} {period})
-Rclock clock clk 50
-Xclkgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd_clock 0 clkgen
-Cp1 p1 0 0.4p $ switch gates of the modulator
-Cp1b p1b 0 0.4p
-Cp2 p2 0 0.4p
-Cp2b p2b 0 0.4p
-Cp1d p1d 0 0.25p
-Cp1db p1db 0 0.25p
-Cp2d p2d 0 0.25p
-Cp2db p2db 0 0.25p
+* phase 1 from the bench with the generator's 1 ns edges
+* The clock generator's delay chains took nine tenths of the run time, and the comparator sees
+* only phase 1 and its complement.
+Vp1 p1s 0 pulse(0 {vdd} {lead + 4n} 1n 1n {period/2 - 8n} {period})
+Rp1 p1s p1 50
+Vp1b p1bs 0 pulse({vdd} 0 {lead + 4n} 1n 1n {period/2 - 8n} {period})
+Rp1b p1bs p1b 50
 
 * reset over the first three clock rises, released 20 ns after the third
 Vreset reset 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
@@ -159,7 +153,11 @@ let trip_up = (up_low + up_high)/2
 let trip_down = (down_low + down_high)/2
 let trip_up_mv = 1e3*trip_up
 let trip_down_mv = 1e3*trip_down
-let offset_mv = 1e3*abs(trip_up + trip_down)/2
+* signed, so that a sampled row sees the spread and not a folded magnitude
+* The loop shapes a comparator offset like its quantisation error, so it costs no accuracy. It only
+* moves the second integrator's output, which swings 0.73 V differential at 0.8 of full scale, so
+* the +-10 mV row keeps that swing well inside the OTA's range.
+let offset_mv = 1e3*(trip_up + trip_down)/2
 let hysteresis_mv = 1e3*abs(trip_up - trip_down)
 
 * a trip point at the end of the range is not a measurement

@@ -153,7 +153,11 @@ XWxd4xrefn xd4.xrefn.bottom xd4.xrefn.gate 0 bsw_wires
 .control
 set num_threads=1
 save v(a0) v(b0) v(c0) v(a1) v(b1) v(c1) v(a2) v(b2) v(c2) v(a3) v(b3) v(c3) v(a4) v(b4) v(c4) v(a5) v(b5) v(c5) v(a6) v(b6) v(c6) v(a7) v(b7) v(c7) v(a8) v(b8) v(c8) v(vcmi) v(x) v(cx) v(rp1) v(o1) v(co1) v(rp2) v(o2) v(co2) v(rn3) v(o3) v(co3) v(rn4) v(o4) v(co4)
-tran 1n 1.22u 0 2n
+save v(en) v(enb) v(vdd) v(rn1) v(rn2) v(rp3) v(rp4) v(xd1.refn_off) v(xd1.refn_on) v(xd1.refp_off) v(xd1.refp_on) v(xd1.xrefn.bottom) v(xd1.xrefn.cascode) v(xd1.xrefn.gate) v(xd1.xrefn.lift) v(xd1.xrefn.top) v(xd1.xrefp.bottom) v(xd1.xrefp.cascode) v(xd1.xrefp.gate) v(xd1.xrefp.lift) v(xd1.xrefp.top) v(xd2.refn_off) v(xd2.refn_on) v(xd2.refp_off) v(xd2.refp_on) v(xd2.xrefn.bottom) v(xd2.xrefn.cascode) v(xd2.xrefn.gate) v(xd2.xrefn.lift) v(xd2.xrefn.top) v(xd2.xrefp.bottom) v(xd2.xrefp.cascode) v(xd2.xrefp.gate) v(xd2.xrefp.lift) v(xd2.xrefp.top) v(xd3.refn_off) v(xd3.refn_on) v(xd3.refp_off) v(xd3.refp_on) v(xd3.xrefn.bottom) v(xd3.xrefn.cascode) v(xd3.xrefn.gate) v(xd3.xrefn.lift) v(xd3.xrefn.top) v(xd3.xrefp.bottom) v(xd3.xrefp.cascode) v(xd3.xrefp.gate) v(xd3.xrefp.lift) v(xd3.xrefp.top) v(xd4.refn_off) v(xd4.refn_on) v(xd4.refp_off) v(xd4.refp_on) v(xd4.xrefn.bottom) v(xd4.xrefn.cascode) v(xd4.xrefn.gate) v(xd4.xrefn.lift) v(xd4.xrefn.top) v(xd4.xrefp.bottom) v(xd4.xrefp.cascode) v(xd4.xrefp.gate) v(xd4.xrefp.lift) v(xd4.xrefp.top) v(xs0.bottom) v(xs0.cascode) v(xs0.gate) v(xs0.lift) v(xs0.top) v(xs1.bottom) v(xs1.cascode) v(xs1.gate) v(xs1.lift) v(xs1.top) v(xs2.bottom) v(xs2.cascode) v(xs2.gate) v(xs2.lift) v(xs2.top) v(xs3.bottom) v(xs3.cascode) v(xs3.gate) v(xs3.lift) v(xs3.top) v(xs4.bottom) v(xs4.cascode) v(xs4.gate) v(xs4.lift) v(xs4.top) v(xs5.bottom) v(xs5.cascode) v(xs5.gate) v(xs5.lift) v(xs5.top) v(xs6.bottom) v(xs6.cascode) v(xs6.gate) v(xs6.lift) v(xs6.top) v(xs7.bottom) v(xs7.cascode) v(xs7.gate) v(xs7.lift) v(xs7.top) v(xs8.bottom) v(xs8.cascode) v(xs8.gate) v(xs8.lift) v(xs8.top)
+* Gear integration and 0.2 ns steps show the overshoot at each closing. The trapezoidal
+* rule rang at these edges and gave 2.25 V where 0.05 ns steps and gear both give 2.01 V.
+option method=gear
+tran 0.1n 1.22u 0 0.2n
 
 * resistance 10 ns before the end of the third on phase
 foreach k 0 1 2 3 4 5 6 7 8
@@ -200,6 +204,82 @@ if n4 > n3
   let refn_ohm = n4
 end
 
+* voltage stress of every bsw device over the run, gate to either channel end and drain to source
+define larger(a, b) (a + b + abs(a - b))/2
+define channel(g, d, s) larger(vecmax(abs(g - d)), vecmax(abs(g - s)))
+set inst = ( xs0 xs1 xs2 xs3 xs4 xs5 xs6 xs7 xs8 xd1.xrefp xd1.xrefn xd2.xrefp xd2.xrefn xd3.xrefp xd3.xrefn xd4.xrefp xd4.xrefn )
+set na = ( a0 a1 a2 a3 a4 a5 a6 a7 a8 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 )
+set nb = ( b0 b1 b2 b3 b4 b5 b6 b7 b8 o1 o1 o2 o2 o3 o3 o4 o4 )
+set nen = ( en en en en en en en en en xd1.refp_on xd1.refn_on xd2.refp_on xd2.refn_on xd3.refp_on xd3.refn_on xd4.refp_on xd4.refn_on )
+set nenb = ( enb enb enb enb enb enb enb enb enb xd1.refp_off xd1.refn_off xd2.refp_off xd2.refn_off xd3.refp_off xd3.refn_off xd4.refp_off xd4.refn_off )
+set ng = ( xs0.gate xs1.gate xs2.gate xs3.gate xs4.gate xs5.gate xs6.gate xs7.gate xs8.gate xd1.xrefp.gate xd1.xrefn.gate xd2.xrefp.gate xd2.xrefn.gate xd3.xrefp.gate xd3.xrefn.gate xd4.xrefp.gate xd4.xrefn.gate )
+set nt = ( xs0.top xs1.top xs2.top xs3.top xs4.top xs5.top xs6.top xs7.top xs8.top xd1.xrefp.top xd1.xrefn.top xd2.xrefp.top xd2.xrefn.top xd3.xrefp.top xd3.xrefn.top xd4.xrefp.top xd4.xrefn.top )
+set nbt = ( xs0.bottom xs1.bottom xs2.bottom xs3.bottom xs4.bottom xs5.bottom xs6.bottom xs7.bottom xs8.bottom xd1.xrefp.bottom xd1.xrefn.bottom xd2.xrefp.bottom xd2.xrefn.bottom xd3.xrefp.bottom xd3.xrefn.bottom xd4.xrefp.bottom xd4.xrefn.bottom )
+set nl = ( xs0.lift xs1.lift xs2.lift xs3.lift xs4.lift xs5.lift xs6.lift xs7.lift xs8.lift xd1.xrefp.lift xd1.xrefn.lift xd2.xrefp.lift xd2.xrefn.lift xd3.xrefp.lift xd3.xrefn.lift xd4.xrefp.lift xd4.xrefn.lift )
+set nc = ( xs0.cascode xs1.cascode xs2.cascode xs3.cascode xs4.cascode xs5.cascode xs6.cascode xs7.cascode xs8.cascode xd1.xrefp.cascode xd1.xrefn.cascode xd2.xrefp.cascode xd2.xrefn.cascode xd3.xrefp.cascode xd3.xrefn.cascode xd4.xrefp.cascode xd4.xrefn.cascode )
+let gate_stress_v = 0
+let ds_stress_v = 0
+let i = 1
+while i le 17
+  set p = $inst[$&i]
+  set a = $na[$&i]
+  set b = $nb[$&i]
+  set en = $nen[$&i]
+  set enb = $nenb[$&i]
+  set g = $ng[$&i]
+  set t = $nt[$&i]
+  set bt = $nbt[$&i]
+  set l = $nl[$&i]
+  set c = $nc[$&i]
+  let va = v($a)
+  let vb = v($b)
+  let ven = v($en)
+  let venb = v($enb)
+  let vg = v($g)
+  let vt = v($t)
+  let vbt = v($bt)
+  let vl = v($l)
+  let vc = v($c)
+  let vs = v(vdd)
+  let v0 = 0*vs
+  let gates = vector(12)
+  let drains = vector(12)
+  let gates[0] = channel(vg, va, vb)
+  let drains[0] = vecmax(abs(va - vb))
+  let gates[1] = channel(venb, va, vb)
+  let drains[1] = vecmax(abs(va - vb))
+  let gates[2] = channel(vg, vt, vs)
+  let drains[2] = vecmax(abs(vt - vs))
+  let gates[3] = channel(venb, vbt, v0)
+  let drains[3] = vecmax(abs(vbt))
+  let gates[4] = channel(vl, vt, vg)
+  let drains[4] = vecmax(abs(vt - vg))
+  let gates[5] = channel(vg, vbt, va)
+  let drains[5] = vecmax(abs(vbt - va))
+  let gates[6] = channel(ven, vl, vbt)
+  let drains[6] = vecmax(abs(vl - vbt))
+  let gates[7] = channel(vg, vl, vbt)
+  let drains[7] = vecmax(abs(vl - vbt))
+  let gates[8] = channel(ven, vs, vl)
+  let drains[8] = vecmax(abs(vs - vl))
+  let gates[9] = channel(vs, vg, vc)
+  let drains[9] = vecmax(abs(vg - vc))
+  let gates[10] = channel(venb, vc, v0)
+  let drains[10] = vecmax(abs(vc))
+  let gates[11] = channel(venb, vs, vc)
+  let drains[11] = vecmax(abs(vs - vc))
+  if vecmax(gates) > gate_stress_v
+    let gate_stress_v = vecmax(gates)
+    set gate_worst = $p
+  end
+  if vecmax(drains) > ds_stress_v
+    let ds_stress_v = vecmax(drains)
+    set ds_worst = $p
+  end
+  let i = i + 1
+end
+let stress_v = larger(gate_stress_v, ds_stress_v)
+
 * A failed measure is already an error. A resistance that is not positive, which only a broken
 * bench gives, is made one here.
 if least <= 0 | vg_ohm <= 0 | p1 <= 0 | p2 <= 0 | n3 <= 0 | n4 <= 0
@@ -218,6 +298,10 @@ else
   echo vg_ohm = $&vg_ohm
   echo refp_ohm = $&refp_ohm
   echo refn_ohm = $&refn_ohm
+  echo gate_stress_v = $&gate_stress_v
+  echo ds_stress_v = $&ds_stress_v
+  echo stress_v = $&stress_v
+  echo worst gate stress in $gate_worst, drain-source in $ds_worst
 end
 .endc
 
