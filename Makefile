@@ -1,8 +1,9 @@
 VIN ?= 0.4
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: convert check test signoff setup
+.PHONY: convert check test signoff setup layout
 
 # modulator on transistors at tt for one DC input
 convert: setup
@@ -10,12 +11,16 @@ convert: setup
 	signoff sim signoff/papmod.toml density --corner tt --at vin=$(VIN) -j 1 --out build/convert
 	$(PYTHON) -m papmod.measure density build/convert/spec/density/tt_vin_*
 
-check: test signoff
+check: layout test signoff
+
+# int1 and its parts, drawn with klayout.db
+layout:
+	$(KLAYOUT_PYTHON) layout/int1.py build/layout
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \

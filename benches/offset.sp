@@ -5,7 +5,10 @@ papmod offset: first integrator drift with the input at common mode and both dac
 VIP inp_s 0 {0.9 + vin/2}
 VIN inn_s 0 {0.9 - vin/2}
 .param vin=0 refp_v=0.9 refn_v=0.9
-.param settle=10 cycles=32 trst={3*per + 20n}
+.param settle=3 cycles=12 trst={3*per + 20n}
+* Reset leaves int1 at its operating point, so three cycles settle it. Against ten settling and
+* 32 drift cycles at the default trtol, this reads within 11 uV at a quarter of the run time.
+.options trtol=20
 * default reltol: on one mismatch sample at tt, reltol 1e-3, 1e-4 and 1e-5 read within 40 uV
 * of each other, far under the 0.5 mV row, and 1e-4 takes two and a half times as long
 

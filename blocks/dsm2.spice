@@ -27,19 +27,4 @@ CWIB1 IB1 VSS 10f
 CWIB2 IB2 VSS 10f
 CWIBC IBC VSS 10f
 
-* estimated wires of the ota and switches inside int1, while it is a schematic
-XWINT1XOTA V1P V1N XINT1.XOTA.OSP XINT1.XOTA.OSN XINT1.XOTA.FP XINT1.XOTA.FN XINT1.XOTA.S XINT1.XOTA.CMC VSS ota_wires
-XWINT1XOTASOP XINT1.XOTA.XSOP.bottom XINT1.XOTA.XSOP.gate VSS bsw_wires
-XWINT1XOTASON XINT1.XOTA.XSON.bottom XINT1.XOTA.XSON.gate VSS bsw_wires
-XWINT1XOTASVP XINT1.XOTA.XSVP.bottom XINT1.XOTA.XSVP.gate VSS bsw_wires
-XWINT1XOTASVN XINT1.XOTA.XSVN.bottom XINT1.XOTA.XSVN.gate VSS bsw_wires
-XWINT1XOTASRV XINT1.XOTA.XSRV.bottom XINT1.XOTA.XSRV.gate VSS bsw_wires
-XWINT1XSIP XINT1.XSIP.bottom XINT1.XSIP.gate VSS bsw_wires
-XWINT1XSIN XINT1.XSIN.bottom XINT1.XSIN.gate VSS bsw_wires
-XWINT1XDACPXREFP XINT1.XDACP.XREFP.bottom XINT1.XDACP.XREFP.gate VSS bsw_wires
-XWINT1XDACPXREFN XINT1.XDACP.XREFN.bottom XINT1.XDACP.XREFN.gate VSS bsw_wires
-XWINT1XDACNXREFP XINT1.XDACN.XREFP.bottom XINT1.XDACN.XREFP.gate VSS bsw_wires
-XWINT1XDACNXREFN XINT1.XDACN.XREFN.bottom XINT1.XDACN.XREFN.gate VSS bsw_wires
-XWINT1XSOUT XINT1.XSOUT.bottom XINT1.XSOUT.gate VSS bsw_wires
-
 .ends dsm2

@@ -119,20 +119,4 @@ XCAN2 NN AN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCAN3 NN AN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCAN4 NN AN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* wiring and mim bottom plates, 8 fF a 0.5 pF unit
-CWXP XP VSS 15f
-CWXN XN VSS 15f
-CWNP NP VSS 10f
-CWNN NN VSS 10f
-CWTP TP VSS 10f
-CWTN TN VSS 10f
-CWBP BP VSS 42f
-CWBN BN VSS 42f
-CWAP AP VSS 37f
-CWAN AN VSS 37f
-CWHP HP VSS 5f
-CWHN HN VSS 5f
-CWOP OUTP VSS 190f
-CWON OUTN VSS 190f
-
 .ends int1

@@ -13,41 +13,47 @@ CLEAR = 1.4  # capm to wiring met3, over the 1.34 of capm.11
 COLUMNS = range(-1, 9)
 ROWS = range(-1, 8)
 
-# one column of a side, bottom row first: (top plate, bottom plate) prefixes
-CI, C3, C4, CS = ("X", "OUT"), ("H", "OUT"), ("N", "A"), ("T", "B")
-PATTERN_A = [CI, CI, C3, C4, CS, CI, CI]
-PATTERN_B = [CI, CI, CS, C4, C3, CI, CI]
-# side p holds columns 0, 3, 5 and 6, side n their mirror images
-COLUMN_SIDE = {0: ("P", PATTERN_A), 3: ("P", PATTERN_A), 5: ("P", PATTERN_B), 6: ("P", PATTERN_B),
-               7: ("N", PATTERN_A), 4: ("N", PATTERN_A), 2: ("N", PATTERN_B), 1: ("N", PATTERN_B)}
+# The plates that meet a virtual ground in either phase (X, N, T, A and H of each side) take a ground
+# trunk or bus on both sides. Beside a swinging B or OUT net they had added up to 4% to the step gain.
+SENSITIVE = {"XP", "XN", "NP", "NN", "TP", "TN", "AP", "AN", "HP", "HN"}
 
-# trunk order across each wiring channel, left to right
-OUTER_P = ["VSS", "TP", "HP", "BP", "AP", "OUTP"]
-INNER_P = ["VSS", "NP", "VSS", "XP", "VSS"]
-SHARED_P = ["VSS", "XP", "VSS", "NP", "VSS", "OUTP", "AP", "BP", "HP", "TP", "VSS"]
+
+def shielded(names):
+    """Names with a VSS entry between any two signal neighbours of which one is sensitive."""
+    result = [names[0]]
+    for name in names[1:]:
+        previous = result[-1]
+        if "VSS" not in (previous, name) and (previous in SENSITIVE or name in SENSITIVE):
+            result.append("VSS")
+        result.append(name)
+    return result
 
 
 def n_side(names):
     return [name[:-1] + "N" if name != "VSS" else name for name in reversed(names)]
 
 
-TRUNKS = {
+# trunk order across each wiring channel, left to right
+OUTER_P = ["VSS", "TP", "HP", "AP", "BP", "OUTP"]
+INNER_P = ["VSS", "NP", "VSS", "XP", "VSS"]
+SHARED_P = ["VSS", "XP", "VSS", "NP", "VSS", "OUTP", "BP", "AP", "HP", "TP", "VSS"]
+
+TRUNKS = {channel: shielded(names) for channel, names in {
     0: OUTER_P + INNER_P,
     2: n_side(SHARED_P),
     4: OUTER_P + INNER_P + n_side(OUTER_P + INNER_P)[1:],
     6: SHARED_P,
     8: n_side(OUTER_P + INNER_P),
-}
+}.items()}
 NARROW = {1, 3, 5, 7}
 
 # trunk width and pitch; the centre channel carries the pins
 TRUNK = {0: (0.4, 0.8), 2: (0.4, 0.8), 4: (0.5, 1.0), 6: (0.4, 0.8), 8: (0.4, 0.8)}
-SENSITIVE = {"XP", "XN", "NP", "NN"}
 SHIELD_SPACE = 1.0
 
 # every bus of a pair has a ground bus on one side and its twin on the other
-BUSES = ["VSS", "XP", "VSS", "XN", "VSS", "NP", "VSS", "NN", "VSS", "OUTP", "OUTN", "VSS",
-         "AP", "AN", "VSS", "BP", "BN", "VSS", "HP", "HN", "VSS", "TP", "TN", "VSS"]
+BUSES = shielded(["VSS", "XP", "VSS", "XN", "VSS", "NP", "VSS", "NN", "VSS", "OUTP", "OUTN", "VSS",
+                  "BP", "BN", "VSS", "AP", "AN", "VSS", "HP", "HN", "VSS", "TP", "TN", "VSS"])
 BUS_WIDTH, BUS_PITCH = 0.5, 1.0
 RAIL = 1.0
 
@@ -78,15 +84,11 @@ def channel_of(column):
     return column, False
 
 
-def plates(column, row):
-    if column in COLUMN_SIDE and 0 <= row < 7:
-        side, pattern = COLUMN_SIDE[column]
-        top, bottom = pattern[row]
-        return top + side, bottom + side
-    return "VSS", "VSS"
+def capacitor_array(layout, columns):
+    """Units in 8 columns of 7; columns maps a column to its (top plate, bottom plate) nets, bottom row first.
 
-
-def capacitor_array(layout):
+    Every other unit, the ring around them included, is a dummy on VSS.
+    """
     part = Part(layout, "capacitor_array")
     unit = mim(layout, "capacitor_unit", UNIT)
 
@@ -135,7 +137,7 @@ def capacitor_array(layout):
         for row in ROWS:
             x0, y0 = column_x[column], row_y[row]
             part.place(unit, x0, y0, prefix=lambda net: None)
-            top, bottom = plates(column, row)
+            top, bottom = columns[column][row] if column in columns and 0 <= row < 7 else ("VSS", "VSS")
             for net, (low, high), metal in ((top, TOP_TAB, "met4"), (bottom, BOTTOM_TAB, "met3")):
                 index = trunk_index(channel, net, left)
                 tx0, tx1 = trunk_x[channel][index]
@@ -185,10 +187,10 @@ def capacitor_array(layout):
     return part
 
 
-def write(path):
+def write(path, columns):
     layout = kdb.Layout()
     layout.dbu = 0.001
-    part = capacitor_array(layout)
+    part = capacitor_array(layout, columns)
     labelled = set()
     for net, shapes in part.pins.items():
         for layer, box in shapes:
@@ -205,7 +207,9 @@ def write(path):
 
 
 if __name__ == "__main__":
-    built = write(sys.argv[1] if len(sys.argv) > 1 else "build/capacitors/capacitor_array.gds")
+    from int1 import CAPACITORS
+
+    built = write(sys.argv[1] if len(sys.argv) > 1 else "build/capacitors/capacitor_array.gds", CAPACITORS)
     extent = built.extent
     print(f"capacitor_array {extent.width:.3f} x {extent.height:.3f} um")
     for net in PORTS:
