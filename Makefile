@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: convert check test signoff setup layout
+.PHONY: convert check test signoff setup layout extract crossings
 
 # modulator on transistors at tt for one DC input
 convert: setup
@@ -11,16 +11,21 @@ convert: setup
 	signoff sim signoff/papmod.toml density --corner tt --at vin=$(VIN) -j 1 --out build/convert
 	$(PYTHON) -m papmod.measure density build/convert/spec/density/tt_vin_*
 
-check: layout test signoff
+check: extract test signoff
 
 # int1 and its parts, drawn with klayout.db
 layout:
 	$(KLAYOUT_PYTHON) layout/int1.py build/layout
 
+# Magic's extraction of int1 with each transistor's fingers merged, which the benches simulate
+extract: layout
+	signoff extract signoff/int1.toml int1
+	$(PYTHON) -m papmod.reduce build/extracted/int1.spice build/extracted/int1_merged.spice
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup extract
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config; \
@@ -30,3 +35,17 @@ setup:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 	@command -v signoff >/dev/null || { echo "signoff is missing: the sign-off command must be installed" >&2; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+
+# block benches at the crossings of process, supply and temperature, outside CI
+CROSSINGS := ss_hot_low:125 ff_hot_low:125 ss_cold_high:-40 ff_cold_high:-40 sf_cold_low:-40 \
+	fs_cold_low:-40 ss_passives_low:-40 ff_passives_high:125
+CROSSING_BENCHES := clkgen ota comp switches reset offset settling
+JOBS ?= 4
+crossings: setup extract
+	rm -rf build/crossings
+	@set -e; for entry in $(CROSSINGS); do \
+		corner=$${entry%%:*}; temp=$${entry##*:}; \
+		echo "== $$corner"; \
+		signoff sim crossings/papmod.toml $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp \
+			--samples 0 -j $(JOBS) --out build/crossings/$$corner | grep '^row' || true; \
+	done

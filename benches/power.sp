@@ -1,7 +1,8 @@
 papmod power: whole modulator at -6 dBFS, average over 100 cycles after 50
 .include sources.spice
 .include $ROOT/blocks/dsm2.spice
-* integrator states agree with the default trtol within 2 mV over 12 cycles, in two thirds of the time
+* With trtol=20 and 10 ns steps the integrator states of the modulator, int1 extracted, agree with
+* the default trtol and 5 ns within 0.3 mV (v1) and 0.9 mV (v2) over 12 cycles at tt, in 51% of the time.
 .options trtol=20
 * klu, as in the density bench
 .options klu
@@ -24,7 +25,7 @@ CBIT bit 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n $&stop_c 0 5n
+tran 1n $&stop_c 0 10n
 let p_vdd = -v(vdd)*i(VDD)
 let p_refp = -v(refp_s)*i(VRP)
 let p_refn = -v(refn_s)*i(VRN)

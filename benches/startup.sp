@@ -1,7 +1,8 @@
 papmod startup: whole modulator, supply and bias ramp over 10 us with the clock running
 .include sources.spice
 .include $ROOT/blocks/dsm2.spice
-* integrator states agree with the default trtol within 2 mV over 12 cycles, in two thirds of the time
+* With trtol=20 and 10 ns steps the integrator states of the modulator, int1 extracted, agree with
+* the default trtol and 5 ns within 0.3 mV (v1) and 0.9 mV (v2) over 12 cycles at tt, in 51% of the time.
 .options trtol=20
 * klu, as in the density bench
 .options klu
@@ -25,7 +26,7 @@ CBIT bit 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n $&stop_c 0 5n
+tran 1n $&stop_c 0 10n
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
 let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2
 let vcm = v(vcm_s)
