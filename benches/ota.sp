@@ -91,7 +91,8 @@ set num_threads=1
 save vdd ibias outp outn inp inn xota.cmc xota.vbref vdd#branch
 
 * idle power of the int1 instance and its bias share
-tran 2n 2u 0 5n
+* a 0.1 ns first step, because at ss and sf, -40 C the 2 ns one failed at the first point
+tran 0.1n 2u 0 5n
 meas tran idd avg vdd#branch from=1u to=2u
 meas tran vbias avg v(ibias) from=1u to=2u
 meas tran vsup avg v(vdd) from=1u to=2u
