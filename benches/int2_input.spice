@@ -9,6 +9,7 @@ XLCN1 ltn lbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XLCN2 ltn lbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XLTP ltp vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLTN ltn vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bottom plates at int1's extracted 10 fF a 0.5 pF unit, with their wires
 CLBP lbp 0 15f
 CLBN lbn 0 15f
 CLV1P v1p 0 20f

@@ -17,11 +17,11 @@ XCI1D x out unit2p
 XC4 n x unit2p
 XCS1 x ref unit2p
 XC3 vcmi out unit2p
-CBI1 out 0 1.2p
-CB4 x 0 0.3p
-CB3 out 0 0.3p
-CWO out 0 20f
-CWX x 0 10f
+* capacitance to ground of int1's extraction (make extract), the ota's own part left out
+* x joins the summing node, the C4 plate and the Cs1 top plate in phase 2
+CBO out 0 200f
+CBX x 0 259f
+CBN n 0 71f
 CIN n vcmi 0.6p
 RX x vcmi 1g
 RN n vcmi 1g
@@ -56,7 +56,7 @@ Ribc vaux ibc 160k
 Xbias ibias ib1 ib2 ibc vdd 0 bias
 Xota inp inn outp outn vcm ib1 p1 p1b p2 p2b 0 vdd vdd 0 ota
 .include $ROOT/blocks/wires.spice
-XWxota outp outn xota.osp xota.osn xota.fp xota.fn xota.s xota.cmc 0 ota_wires
+XWxota inp inn outp outn xota.osp xota.osn xota.fp xota.fn xota.s xota.cmc 0 ota_wires
 XWxotasop xota.xsop.bottom xota.xsop.gate 0 bsw_wires
 XWxotason xota.xson.bottom xota.xson.gate 0 bsw_wires
 XWxotasvp xota.xsvp.bottom xota.xsvp.gate 0 bsw_wires

@@ -43,13 +43,13 @@ XLIFT out xsl.gate vdd lift
 XCS2A t b cap250f
 XCS2B t b cap250f
 XMT t vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CBO out 0 1.5p
-CBA a 0 0.3p
-CBB b 0 75f
-CWO out 0 20f
-CWN n 0 10f
-CWH h 0 5f
-CWX x 0 20f
+* int1's nets to ground from its extraction (make extract); int2's sampling plates as in int2
+CBO out 0 200f
+CBA a 0 84f
+CBB b 0 10f
+CWN n 0 71f
+CWH h 0 68f
+CWX x 0 101f
 LX x vcmi 1e12
 .ends int1phi1
 
@@ -65,13 +65,13 @@ XWxdacxrefp xdac.xrefp.bottom xdac.xrefp.gate 0 bsw_wires
 XWxdacxrefn xdac.xrefn.bottom xdac.xrefn.gate 0 bsw_wires
 XC3 h out cap2p
 XMH h vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CBO out 0 1.5p
-CBA a 0 0.3p
-CBB b 0 0.3p
-CWO out 0 20f
-CWN n 0 10f
-CWX x 0 20f
-CWT t 0 10f
+* int1's nets to ground from its extraction (make extract)
+CBO out 0 200f
+CBA a 0 84f
+CBB b 0 83f
+CWN n 0 71f
+CWX x 0 101f
+CWT t 0 74f
 LX x vcmi 1e12
 .ends int1phi2
 
@@ -84,7 +84,8 @@ XCI4 n out cap250f
 XMT2 t 0 n 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT1 t vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CCOMP out 0 50f
-CBO out 0 150f
+* bottom plates at int1's extracted 10 fF a 0.5 pF unit
+CBO out 0 20f
 CWO out 0 20f
 CWN n 0 10f
 .ends int2phi1
@@ -103,9 +104,10 @@ XDAC d refp refn y yb vdd vdd 0 dac
 XWxdacxrefp xdac.xrefp.bottom xdac.xrefp.gate 0 bsw_wires
 XWxdacxrefn xdac.xrefn.bottom xdac.xrefn.gate 0 bsw_wires
 CCOMP out 0 50f
-CBO out 0 150f
-CBB b 0 75f
-CBD d 0 38f
+* bottom plates at int1's extracted 10 fF a 0.5 pF unit
+CBO out 0 20f
+CBB b 0 10f
+CBD d 0 5f
 CWO out 0 20f
 CWN n 0 10f
 CWT t 0 10f
@@ -159,7 +161,7 @@ Xba iba ib1a ib2a ibca vdd 0 bias
 Rib2a vaux ib2a 80k
 Ribca vaux ibca 160k
 Xoa inpa inna outpa outna xsta.vcm ib1a xsta.p1 xsta.p1b xsta.p2 xsta.p2b 0 vdd vdd 0 ota
-XWxoa outpa outna xoa.osp xoa.osn xoa.fp xoa.fn xoa.s xoa.cmc 0 ota_wires
+XWxoa inpa inna outpa outna xoa.osp xoa.osn xoa.fp xoa.fn xoa.s xoa.cmc 0 ota_wires
 XWxoasop xoa.xsop.bottom xoa.xsop.gate 0 bsw_wires
 XWxoason xoa.xson.bottom xoa.xson.gate 0 bsw_wires
 XWxoasvp xoa.xsvp.bottom xoa.xsvp.gate 0 bsw_wires
@@ -178,7 +180,7 @@ Xbb ibb ib1b ib2b ibcb vdd 0 bias
 Rib2b vaux ib2b 80k
 Ribcb vaux ibcb 160k
 Xob inpb innb outpb outnb xstb.vcm ib1b xstb.p1 xstb.p1b xstb.p2 xstb.p2b 0 vdd vdd 0 ota
-XWxob outpb outnb xob.osp xob.osn xob.fp xob.fn xob.s xob.cmc 0 ota_wires
+XWxob inpb innb outpb outnb xob.osp xob.osn xob.fp xob.fn xob.s xob.cmc 0 ota_wires
 XWxobsop xob.xsop.bottom xob.xsop.gate 0 bsw_wires
 XWxobson xob.xson.bottom xob.xson.gate 0 bsw_wires
 XWxobsvp xob.xsvp.bottom xob.xsvp.gate 0 bsw_wires
@@ -197,7 +199,7 @@ Xbc ibc ib1c ib2c ibcc vdd 0 bias
 Rib1c vaux ib1c 80k
 Ribcc vaux ibcc 160k
 Xoc inpc innc outpc outnc xstc.vcm ib2c xstc.p1 xstc.p1b xstc.p2 xstc.p2b 0 vdd vdd 0 ota
-XWxoc outpc outnc xoc.osp xoc.osn xoc.fp xoc.fn xoc.s xoc.cmc 0 ota_wires
+XWxoc inpc innc outpc outnc xoc.osp xoc.osn xoc.fp xoc.fn xoc.s xoc.cmc 0 ota_wires
 XWxocsop xoc.xsop.bottom xoc.xsop.gate 0 bsw_wires
 XWxocson xoc.xson.bottom xoc.xson.gate 0 bsw_wires
 XWxocsvp xoc.xsvp.bottom xoc.xsvp.gate 0 bsw_wires
@@ -216,7 +218,7 @@ Xbd ibd ib1d ib2d ibcd vdd 0 bias
 Rib1d vaux ib1d 80k
 Ribcd vaux ibcd 160k
 Xod inpd innd outpd outnd xstd.vcm ib2d xstd.p1 xstd.p1b xstd.p2 xstd.p2b 0 vdd vdd 0 ota
-XWxod outpd outnd xod.osp xod.osn xod.fp xod.fn xod.s xod.cmc 0 ota_wires
+XWxod inpd innd outpd outnd xod.osp xod.osn xod.fp xod.fn xod.s xod.cmc 0 ota_wires
 XWxodsop xod.xsop.bottom xod.xsop.gate 0 bsw_wires
 XWxodson xod.xson.bottom xod.xson.gate 0 bsw_wires
 XWxodsvp xod.xsvp.bottom xod.xsvp.gate 0 bsw_wires

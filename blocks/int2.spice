@@ -52,6 +52,7 @@ XCIN3 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCIN4 XN OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * wiring and mim bottom plates, 5 fF a 0.25 pF unit
+* The bottom plates of int1's 0.5 pF units extract at about 10 fF each (make extract).
 CWXP XP VSS 10f
 CWXN XN VSS 10f
 CWTP TP VSS 10f
@@ -64,7 +65,7 @@ CWOP OUTP VSS 40f
 CWON OUTN VSS 40f
 
 * estimated wires of the ota and switches inside
-XWXOTA OUTP OUTN XOTA.OSP XOTA.OSN XOTA.FP XOTA.FN XOTA.S XOTA.CMC VSS ota_wires
+XWXOTA XN XP OUTP OUTN XOTA.OSP XOTA.OSN XOTA.FP XOTA.FN XOTA.S XOTA.CMC VSS ota_wires
 XWXOTASOP XOTA.XSOP.bottom XOTA.XSOP.gate VSS bsw_wires
 XWXOTASON XOTA.XSON.bottom XOTA.XSON.gate VSS bsw_wires
 XWXOTASVP XOTA.XSVP.bottom XOTA.XSVP.gate VSS bsw_wires
