@@ -154,10 +154,11 @@ XWxd4xrefn xd4.xrefn.bottom xd4.xrefn.gate 0 bsw_wires
 set num_threads=1
 save v(a0) v(b0) v(c0) v(a1) v(b1) v(c1) v(a2) v(b2) v(c2) v(a3) v(b3) v(c3) v(a4) v(b4) v(c4) v(a5) v(b5) v(c5) v(a6) v(b6) v(c6) v(a7) v(b7) v(c7) v(a8) v(b8) v(c8) v(vcmi) v(x) v(cx) v(rp1) v(o1) v(co1) v(rp2) v(o2) v(co2) v(rn3) v(o3) v(co3) v(rn4) v(o4) v(co4)
 save v(en) v(enb) v(vdd) v(rn1) v(rn2) v(rp3) v(rp4) v(xd1.refn_off) v(xd1.refn_on) v(xd1.refp_off) v(xd1.refp_on) v(xd1.xrefn.bottom) v(xd1.xrefn.cascode) v(xd1.xrefn.gate) v(xd1.xrefn.lift) v(xd1.xrefn.top) v(xd1.xrefp.bottom) v(xd1.xrefp.cascode) v(xd1.xrefp.gate) v(xd1.xrefp.lift) v(xd1.xrefp.top) v(xd2.refn_off) v(xd2.refn_on) v(xd2.refp_off) v(xd2.refp_on) v(xd2.xrefn.bottom) v(xd2.xrefn.cascode) v(xd2.xrefn.gate) v(xd2.xrefn.lift) v(xd2.xrefn.top) v(xd2.xrefp.bottom) v(xd2.xrefp.cascode) v(xd2.xrefp.gate) v(xd2.xrefp.lift) v(xd2.xrefp.top) v(xd3.refn_off) v(xd3.refn_on) v(xd3.refp_off) v(xd3.refp_on) v(xd3.xrefn.bottom) v(xd3.xrefn.cascode) v(xd3.xrefn.gate) v(xd3.xrefn.lift) v(xd3.xrefn.top) v(xd3.xrefp.bottom) v(xd3.xrefp.cascode) v(xd3.xrefp.gate) v(xd3.xrefp.lift) v(xd3.xrefp.top) v(xd4.refn_off) v(xd4.refn_on) v(xd4.refp_off) v(xd4.refp_on) v(xd4.xrefn.bottom) v(xd4.xrefn.cascode) v(xd4.xrefn.gate) v(xd4.xrefn.lift) v(xd4.xrefn.top) v(xd4.xrefp.bottom) v(xd4.xrefp.cascode) v(xd4.xrefp.gate) v(xd4.xrefp.lift) v(xd4.xrefp.top) v(xs0.bottom) v(xs0.cascode) v(xs0.gate) v(xs0.lift) v(xs0.top) v(xs1.bottom) v(xs1.cascode) v(xs1.gate) v(xs1.lift) v(xs1.top) v(xs2.bottom) v(xs2.cascode) v(xs2.gate) v(xs2.lift) v(xs2.top) v(xs3.bottom) v(xs3.cascode) v(xs3.gate) v(xs3.lift) v(xs3.top) v(xs4.bottom) v(xs4.cascode) v(xs4.gate) v(xs4.lift) v(xs4.top) v(xs5.bottom) v(xs5.cascode) v(xs5.gate) v(xs5.lift) v(xs5.top) v(xs6.bottom) v(xs6.cascode) v(xs6.gate) v(xs6.lift) v(xs6.top) v(xs7.bottom) v(xs7.cascode) v(xs7.gate) v(xs7.lift) v(xs7.top) v(xs8.bottom) v(xs8.cascode) v(xs8.gate) v(xs8.lift) v(xs8.top)
-* Gear integration and 0.2 ns steps show the overshoot at each closing. The trapezoidal
-* rule rang at these edges and gave 2.25 V where 0.05 ns steps and gear both give 2.01 V.
+* Gear integration and 0.02 ns steps show the overshoot at each closing. The trapezoidal
+* rule rang at these edges, and at ss, 1.98 V, -40 C gear read 2.024, 2.060 and 2.075 V at
+* 0.2, 0.05 and 0.02 ns steps.
 option method=gear
-tran 0.1n 1.22u 0 0.2n
+tran 0.01n 1.22u 0 0.02n
 
 * resistance 10 ns before the end of the third on phase
 foreach k 0 1 2 3 4 5 6 7 8
@@ -242,8 +243,8 @@ while i le 17
   let vc = v($c)
   let vs = v(vdd)
   let v0 = 0*vs
-  let gates = vector(12)
-  let drains = vector(12)
+  let gates = vector(13)
+  let drains = vector(13)
   let gates[0] = channel(vg, va, vb)
   let drains[0] = vecmax(abs(va - vb))
   let gates[1] = channel(venb, va, vb)
@@ -268,6 +269,8 @@ while i le 17
   let drains[10] = vecmax(abs(vc))
   let gates[11] = channel(venb, vs, vc)
   let drains[11] = vecmax(abs(vs - vc))
+  let gates[12] = channel(ven, vbt, va)
+  let drains[12] = vecmax(abs(vbt - va))
   if vecmax(gates) > gate_stress_v
     let gate_stress_v = vecmax(gates)
     set gate_worst = $p

@@ -5,12 +5,13 @@ The plan was reviewed before design work by reviewers who saw only the requireme
 Each finding below gives the failing case, its severity, the fix taken into the design, and the
 test or run that covers it. Rows R1 to R10 are the first review. Row S1 is a case from a second
 review of the plan, checked against the circuits as built. Rows B1 to B3 are faults of the same
-kind found while the first circuits were simulated, kept here because they changed the plan.
+kind found while the first circuits were simulated, kept here because they changed the plan. Rows
+C1 to C9 are the review of the work on corners, mismatch and the drawn first integrator.
 
 The state column reads *covered* when the named bench runs in CI at every corner and holds its
 row, *pending* when the figure is measured but listed in ``signoff/pending`` with its reason, and
-*later* when the part that the test needs is not built yet. Every bench named here runs on the
-schematic with estimated wire loads, since no block is drawn yet.
+*later* when the part that the test needs is not built yet. Benches that hold int1 simulate its
+extracted layout; the other blocks are schematics with wire loads set from that extraction.
 
 .. list-table::
    :header-rows: 1
@@ -90,10 +91,10 @@ schematic with estimated wire loads, since no block is drawn yet.
      - serious
      - GBW at least 15 MHz into int1's phase-2 load at ss, 1.62 V, 125 C. The OTA has a 100 uA
        tail.
-     - The locked ``settling`` row at -40 and 125 C on every corner, 175.7 ns at ss, 1.62 V,
-       125 C on the schematic. The OTA's GBW there is 15.9 MHz (``signoff sim signoff/papmod.toml ota
-       --corner ss_cold --at temp=125``).
-     - covered on the schematic, extracted waits for the layout
+     - The locked ``settling`` row at -40 and 125 C on every corner, on the extracted int1, and
+       ``settling_alone`` in ``signoff/int1.toml``. At ss, 1.62 V, 125 C the schematic reads
+       176.2 ns and the extraction SETTLE_EXT ns (README, results).
+     - covered
    * - R10
      - CI time: 23 runs of 400 cycles and 90 offset runs at about 1 s a cycle.
      - serious for the aim
@@ -134,4 +135,79 @@ schematic with estimated wire loads, since no block is drawn yet.
      - minor
      - As S1.
      - ``switches`` row ``switch_refp``.
+     - covered
+   * - C1
+     - The comparator's offset is zero in every row because the schematic is symmetric, while
+       mismatch gives it about 1.6 mV of sigma.
+     - minor
+     - A sampled row on the comparator's signed offset.
+     - Project row ``comp_offset``: 30 mismatch samples at each corner, mean minus and plus three
+       sigma within 10 mV.
+     - covered
+   * - C2
+     - Nothing checks the voltage across devices. At 1.98 V supply some bsw devices see more than
+       2.0 V at each edge.
+     - serious
+     - The switches bench prints the worst gate-to-channel and drain-to-source voltage of every
+       bsw device over a cycle. The discharge cascode of bsw is made four times stronger than its
+       pull-down, and a second path holds the bottom plate to the input while the gate charges.
+     - Project row ``switch_stress``, 2.0 V at most, every corner; ``make crossings`` at the
+       high-supply crossings.
+     - STATE_C2
+   * - C3
+     - The extracted summing-node, OTA-input and output wiring of the drawn int1 eat the 12%
+       settling margin at ss, 1.62 V, 125 C.
+     - serious
+     - The schematic and extracted figures are reported side by side. The capacitor array
+       shields every plate net that meets a virtual ground, which also removed a 4.5% step-gain
+       error from coupling.
+     - Locked ``settling`` on the extracted int1 and ``settling_alone`` in ``signoff/int1.toml``:
+       176.2 ns on the schematic, SETTLE_EXT ns extracted.
+     - covered
+   * - C4
+     - Estimated bottom-plate parasitics differ between files (1.6% of a MIM in the integrators,
+       15% in the OTA and stability benches).
+     - minor
+     - Every remaining estimate is set from the capacitance of the same net in int1's extraction,
+       and says so beside it.
+     - ``blocks/wires.spice``, ``blocks/int2.spice``, the ``ota`` and ``stability`` benches.
+     - covered
+   * - C5
+     - The cost of ``make check`` leaves no room for the model's agreement runs.
+     - serious for the aim
+     - A shorter offset record (3 settling and 12 drift cycles, ``trtol=20``), 10 ns steps in the
+       400-cycle benches, the comparator clocked from the bench, and int1's extraction simulated
+       with each transistor's fingers merged. Each change was held to 2 mV of integrator state
+       over 12 cycles, or to the offset within 11 uV.
+     - README, bench table with each bench's core time and the total of ``make check``.
+     - STATE_C5
+   * - C6
+     - The settling figure drew its band around the end of phase 2, so a response still moving
+       passes.
+     - serious
+     - The step cycle's phase 2 lasts 1.2 us, the band is drawn around its end, and a phase
+       shorter than four settling times is refused.
+     - Known-answer tests with a 30 ns single pole (207 ns, and refused when cut by a 235 ns
+       phase); 175.7 ns before and 176.2 ns after on the schematic at ss, 1.62 V, 125 C.
+     - covered
+   * - C7
+     - A row on the offset's magnitude folds the distribution, so a 3.6 mV sigma would pass a
+       10 mV row.
+     - minor
+     - The comparator bench prints the signed offset, half the sum of its trip points.
+     - As C1.
+     - covered
+   * - C8
+     - Cutting the OTA's current to meet the plan's 0.30 mW takes the settling margin that the
+       extraction needs.
+     - minor
+     - The main branches keep their current. Three attempts on the bias branches are recorded
+       in the design failures; the best reached 0.306 mW at ff_hot.
+     - Project row ``ota_power``, pending at 0.316 mW; the specification's power row is met.
+     - pending
+   * - C9
+     - The drawn int1 needs its own limits with corners and a row on the block alone.
+     - minor
+     - ``signoff/int1.limits.toml`` is copied from the lock and included by ``signoff/int1.toml``.
+     - ``signoff run signoff/int1.toml``: DRC, LVS, ``settling_alone`` and the layout fault.
      - covered

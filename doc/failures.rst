@@ -115,3 +115,63 @@ Settling record ended inside the step
 The first settling bench stopped exactly one period after the step cycle began, a few ns before
 phase 2 fell, so the measurement found no end of the phase and failed. The record now runs 20 ns
 past that period.
+
+Settling read against the end of phase 2
+----------------------------------------
+The settling measurement drew its 0.1% band around the output at the end of the 235 ns phase 2.
+A single pole of 30 ns, which settles in 207 ns, read 197 ns that way. The step cycle's phase 2
+now lasts 1.2 us (the clock stops low after its phase 1), the band is drawn around the value at
+its end, and the measurement refuses a phase shorter than four settling times. At ss, 1.62 V,
+125 C the schematic read 175.7 ns before and 176.2 ns after (``signoff sim signoff/papmod.toml
+settling --corner ss_cold --at temp=125``).
+
+Comparator bench spent its time in the clock generator
+------------------------------------------------------
+The comparator bench ran its 48 cycles through the clock generator at reltol = 1e-5 and took
+98 s, of which the comparator alone needed under 5 s. Phase 1 and its complement now come from
+the bench with 1 ns edges through 50 Ohm, which brings a run to 7 s, so the offset row can hold
+30 mismatch samples at each corner.
+
+Voltage stress read from a ringing integration
+----------------------------------------------
+The first stress figure of the switches bench used the trapezoidal rule at 0.2 ns steps and read
+2.25 V across a bsw device at ff, 1.98 V, 125 C. At 0.05 ns steps, and with gear integration at
+either step, the same device reads 2.01 V, so the 0.24 V was the integration ringing at the 1 ns
+edges. The bench now runs gear at 0.2 ns.
+
+Coupling in the capacitor array moved the step gain
+---------------------------------------------------
+The first extracted int1 gave a step gain of 0.2613 at ss, 1.62 V, 125 C, 4.5% over Cs1/Ci1.
+Removing all coupling between the array's nets from the extracted netlist gave 0.2501, so the
+error came from the trunks and buses: the C4 plate AP ran beside the sampling plate BP (23.5 fF)
+and the output (25 fF), so the swing of BP reached the summing node in phase 2. Every plate net
+that meets a virtual ground (X, N, T, A and H) now has a ground trunk or bus on both sides, and
+the step gain reads 0.2523.
+
+OTA bench failed its first transient step
+-----------------------------------------
+At ss, 1.98 V, -40 C and at sf, 1.62 V, -40 C the OTA bench's power transient stopped at its
+first point with "timestep too small" at VCM, found by ``make crossings``. The bsw gates held on
+by the bench have no defined bootstrap charge in the operating point. A first step of 0.1 ns in
+place of 2 ns lets the transient start at every corner.
+
+OTA power at ff, 1.98 V, 125 C
+------------------------------
+The int1 OTA draws 0.316 mW at ff_hot against the plan's 0.30 mW. Its folded branches carry
+140 uA, which is 0.277 mW at 1.98 V before any bias current, and they set the slew current
+that the extracted settling at ss, 1.62 V, 125 C needs (192 ns against 200 ns). Cutting them
+takes that margin, so the attempts cut only the bias branches (24 uA), each run with
+``signoff sim`` of the ota bench on a copy of the blocks at ff_hot and tt:
+
+1. The bias, cascode-bias and CMFB replica branches at half their width. The replica no longer
+   tracked a tail finger, the common-mode offset moved to -22 mV and the tail current rose, so
+   the OTA drew 0.342 mW at ff_hot and 0.302 mW at tt.
+2. The same without the replica. The half-width diodes and mirrors no longer matched the units
+   they mirror, the sinks carried more, and the OTA drew 0.347 mW at ff_hot.
+3. The reference halved instead (IB1 of 5 uA from two bias units, XMB0 one 10 um finger), which
+   keeps every mirror's unit and current. The OTA drew 0.306 mW at ff_hot and 0.261 mW at tt,
+   with the GBW unchanged at 19.0 MHz, still 2% over.
+
+The row stays pending at 0.316 mW. What is left above 0.30 mW is the 14 uA of bias branches
+that the mirrors need at their unit size, so the row cannot be met without taking settling
+margin. The specification's power row (1.3 mW at typical) is met.

@@ -266,15 +266,16 @@ BSW = {
     # key: kind, w, l, nf, source, gate, drain
     "mn0": ("n", 3.0, 0.15, 3, "B", "gate", "A"),
     "mp0": ("p", 2.0, 0.15, 2, "B", "ENB", "A"),
-    "mp1": ("p", 1.0, 0.5, 2, "VDD", "gate", "top"),
+    "mp1": ("p", 2.0, 0.5, 4, "VDD", "gate", "top"),
     "mn1": ("n", 1.0, 0.15, 1, "VSS", "ENB", "bottom"),
     "mp2": ("p", 2.0, 0.15, 4, "top", "lift", "gate"),
     "mn2": ("n", 1.0, 0.15, 1, "A", "gate", "bottom"),
+    "mn7": ("n", 1.0, 0.15, 1, "A", "EN", "bottom"),
     "mn3": ("n", 1.0, 0.15, 1, "bottom", "EN", "lift"),
-    "mn4": ("n", 0.5, 0.15, 1, "bottom", "gate", "lift"),
+    "mn4": ("n", 1.0, 0.15, 1, "bottom", "gate", "lift"),
     "mp3": ("p", 0.5, 0.15, 1, "VDD", "EN", "lift"),
-    "mn5": ("n", 2.0, 0.15, 2, "cascode", "VDD", "gate"),
-    "mn6": ("n", 2.0, 0.15, 2, "VSS", "ENB", "cascode"),
+    "mn5": ("n", 4.0, 0.15, 4, "cascode", "VDD", "gate"),
+    "mn6": ("n", 1.0, 0.15, 2, "VSS", "ENB", "cascode"),
     "mp4": ("p", 0.5, 0.15, 1, "VDD", "ENB", "cascode"),
 }
 
@@ -295,9 +296,11 @@ def draw_bsw(row, x0, name=lambda net: net):
         return row.device(name(key), kind, w, l, nf, name(source), name(gate), name(drain), gate_end, well, gap, at)
 
     # nmos row, mn5's gate strapped straight up to VDD
+    # mn5's gate bar is on its right, so that the strap passes between mp2 and mp3 clear of the risers above.
     row.skip("lower", to=x0, by=0.6)
-    for key, gap in (("mn1", 0.25), ("mn4", 0.25), ("mn2", 0.25), ("mn5", 0.25), ("mn3", 0.45), ("mn0", 0.25), ("mn6", 0.55)):
-        put(key, gap=gap)
+    for key, gap, end in (("mn1", 0.25, "left"), ("mn4", 0.25, "left"), ("mn7", 0.25, "left"), ("mn2", 0.25, "left"),
+                          ("mn5", 0.65, "right"), ("mn3", 0.45, "left"), ("mn0", 0.25, "left"), ("mn6", 0.55, "left")):
+        put(key, end, gap=gap)
 
     # mp1 and mp2 in a well of their own, tied to the top plate
     row.skip("upper", to=x0, by=SIDE + 0.18)
