@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: convert check test signoff setup layout extract crossings
+.PHONY: convert check test signoff setup layout extract crossings plot
 
 # modulator on transistors at tt for one DC input
 convert: setup
@@ -14,7 +14,7 @@ convert: setup
 check: extract test signoff
 
 # int1 and its parts, drawn with klayout.db
-layout:
+layout: setup
 	$(KLAYOUT_PYTHON) layout/int1.py build/layout
 
 # Magic's extraction of int1 with each transistor's fingers merged, which the benches simulate
@@ -35,6 +35,7 @@ setup:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 	@command -v signoff >/dev/null || { echo "signoff is missing: the sign-off command must be installed" >&2; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(KLAYOUT_PYTHON) -m pip install --quiet klayout
 
 # block benches at the crossings of process, supply and temperature, outside CI
 CROSSINGS := ss_hot_low:125 ff_hot_low:125 ss_cold_high:-40 ff_cold_high:-40 sf_cold_low:-40 \
@@ -49,3 +50,7 @@ crossings: setup extract
 		signoff sim crossings/papmod.toml $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp \
 			--samples 0 -j $(JOBS) --out build/crossings/$$corner | grep '^row' || true; \
 	done
+
+# picture of the drawn int1 for the datasheet, committed
+plot: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/layout/int1.gds doc/int1_layout.png

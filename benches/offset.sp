@@ -5,10 +5,11 @@ papmod offset: first integrator drift with the input at common mode and both dac
 VIP inp_s 0 {0.9 + vin/2}
 VIN inn_s 0 {0.9 - vin/2}
 .param vin=0 refp_v=0.9 refn_v=0.9
-.param settle=3 cycles=12 trst={3*per + 20n}
-* Reset leaves int1 at its operating point, so three cycles settle it. Against ten settling and
-* 32 drift cycles at the default trtol, this reads within 11 uV at a quarter of the run time.
-.options trtol=20
+.param settle=3 cycles=8 trst={3*per + 20n}
+* Reset leaves int1 at its operating point, so three cycles settle it. On eight mismatch samples
+* of the extracted int1 at ff_hot this reads within 13 uV of ten settling and 32 drift cycles, in
+* a third of the time. trtol stays at its default, because trtol=20 moved the same samples by up
+* to 85 uV.
 * default reltol: on one mismatch sample at tt, reltol 1e-3, 1e-4 and 1e-5 read within 40 uV
 * of each other, far under the 0.5 mV row, and 1e-4 takes two and a half times as long
 

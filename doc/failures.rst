@@ -175,3 +175,43 @@ takes that margin, so the attempts cut only the bias branches (24 uA), each run 
 The row stays pending at 0.316 mW. What is left above 0.30 mW is the 14 uA of bias branches
 that the mirrors need at their unit size, so the row cannot be met without taking settling
 margin. The specification's power row (1.3 mW at typical) is met.
+
+Voltage stress across bsw devices
+---------------------------------
+The switches bench holds every bsw device to 2.0 V gate to channel and drain to source. With
+the wire loads from int1's extraction the first bsw read 2.10 V at tt and up to 2.29 V at
+1.98 V supply (``signoff sim signoff/papmod.toml switches``). Three causes were found and mended:
+
+- At turn-off the discharge pull-down XMN6 emptied ``cascode`` faster than XMN5 drained the
+  lifted gate, so XMN5 carried the input plus about 1 V. XMN5 is now four times XMN6.
+- At turn-on XMP2 drew the gate charge from the bootstrap capacitor before XMN2 conducted, and
+  the bottom plate dipped 0.35 V below ground with ``lift`` following. XMN7 now ties the bottom
+  plate to the input as soon as EN rises.
+- XMN7 could then raise the bottom plate before the gate, which pushed ``top`` to 2.2 V. XMP1
+  is twice as wide, with its leakage over 50 us at ff, 125 C unchanged (18 mV of droop).
+
+On-resistance rose 4 to 7% and stays under 420 Ohm. The limit is met at tt (1.88 V) and ss_cold
+(1.94 V) but not at 1.98 V. The three attempts at the remaining overshoot, each read with the
+bench at every 1.98 V corner:
+
+1. Sizes alone (cascode ratio, XMN1, XMN2, XMN4, XMP3, XMP4): 2.02 to 2.10 V at ss, 1.98 V,
+   -40 C. The bottom-plate dip remained.
+2. XMN7 added: 2.078, 2.073 and 2.007 V at ss, 1.98 V, -40 C, at ff, 1.98 V, -40 C and at
+   ff_hot. The early bottom plate drove ``top`` over.
+3. XMP1 widened as well (the design as built): 2.024, 2.034 and 2.006 V at 0.2 ns steps, and
+   2.025 V at ff_hot at the bench's 0.02 ns steps.
+
+Also tried and not kept: a MOS capacitor from ``lift`` to the bottom plate (about 2.015 V), the
+gate of XMP3 on ``cascode`` (2.15 to 2.30 V) and a PMOS beside XMN3 (2.003 to 2.086 V). What
+remains is a few tens of mV of coupling on rail-to-rail nodes at each edge (``top`` at turn-on
+while the gate is still low, a dip on ``lift``, the dac's own enable undershoot), against a limit
+only 20 mV above the 1.98 V supply. The row stays pending with its figure.
+
+Offset record shortened with a loose truncation tolerance
+---------------------------------------------------------
+The first shorter offset record also ran at ``trtol=20``, checked on one nominal run at tt. On
+eight mismatch samples at ff_hot it moved the offset by up to 85 uV against ten settling and 32
+drift cycles at the default tolerance, and the schematic's spread at ff_hot grew from 0.09 to
+0.25 mV (mean plus three sigma). At the default tolerance three settling and eight drift cycles
+read within 13 uV of the long record on the same samples, so the bench keeps the short record
+and drops the loose tolerance.
