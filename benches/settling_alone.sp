@@ -1,0 +1,54 @@
+papmod settling of int1 alone: bench phases and bias current, ten running cycles, then -0.8 V against y = +1
+* klu, as in the density bench
+.options klu
+.options reltol=1e-4
+.param per={1/2.048e6} trst={3*per + 20n}
+.param cycles=14
+
+* supplies, references and inputs through the modulator's source impedances
+VDD vdd 0 {vdd}
+VRP refp_s 0 1.3
+VRN refn_s 0 0.5
+VCM vcm_s 0 0.9
+VCMI vcmi_s 0 0.2
+RRP refp_s refp 200
+RRN refn_s refn 200
+RCM vcm_s vcm 200
+RCMI vcmi_s vcmi 200
+RIP inp_s inp 1k
+RIN inn_s inn 1k
+
+* 10 uA drawn from IB as the bias block does, with its 1 MOhm
+IIB ib1 0 10u
+RIB ib1 0 1Meg
+
+* phases with the clock generator's timing: each phase starts 8 ns after its clock edge, falls
+* 1 ns after the next, and its delayed copy is 3 ns later on both edges. Phase 2 stays high after
+* the step cycle, so the output settles to the end of the record.
+VP1 p1_s 0 pulse(0 {vdd} 8n 1n 1n {per/2 - 8n} {per} {cycles})
+VP1B p1b_s 0 pulse({vdd} 0 8n 1n 1n {per/2 - 8n} {per} {cycles})
+VP1D p1d_s 0 pulse(0 {vdd} 11n 1n 1n {per/2 - 8n} {per} {cycles})
+VP1DB p1db_s 0 pulse({vdd} 0 11n 1n 1n {per/2 - 8n} {per} {cycles})
+VP2 p2_r 0 pulse(0 {vdd} {per/2 + 8n} 1n 1n {per/2 - 8n} {per} {cycles - 1})
+VP2B p2b_r 0 pulse({vdd} 0 {per/2 + 8n} 1n 1n {per/2 - 8n} {per} {cycles - 1})
+VP2D p2d_r 0 pulse(0 {vdd} {per/2 + 11n} 1n 1n {per/2 - 8n} {per} {cycles - 1})
+VP2DB p2db_r 0 pulse({vdd} 0 {per/2 + 11n} 1n 1n {per/2 - 8n} {per} {cycles - 1})
+VP2L p2_s p2_r pwl(0 0 {(cycles - 0.5)*per + 8n} 0 {(cycles - 0.5)*per + 9n} {vdd})
+VP2BL p2b_s p2b_r pwl(0 0 {(cycles - 0.5)*per + 8n} 0 {(cycles - 0.5)*per + 9n} {-vdd})
+VP2DL p2d_s p2d_r pwl(0 0 {(cycles - 0.5)*per + 11n} 0 {(cycles - 0.5)*per + 12n} {vdd})
+VP2DBL p2db_s p2db_r pwl(0 0 {(cycles - 0.5)*per + 11n} 0 {(cycles - 0.5)*per + 12n} {-vdd})
+RP1 p1_s p1 50
+RP1B p1b_s p1b 50
+RP1D p1d_s p1d 50
+RP1DB p1db_s p1db 50
+RP2 p2_s p2 50
+RP2B p2b_s p2b 50
+RP2D p2d_s p2d 50
+RP2DB p2db_s p2db 50
+
+* synchronous reset, falling 20 ns after a clock rise
+VRST rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst + 1n} 0)
+RRST rst_s rst 50
+
+.include settling_step.spice
+.end
