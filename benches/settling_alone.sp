@@ -1,9 +1,9 @@
-papmod settling of int1 alone: bench phases and bias current, ten running cycles, then -0.8 V against y = +1
+papmod settling of int1 alone: bench phases and bias current, four running cycles, then -0.8 V against y = +1
 * klu, as in the density bench
 .options klu
 .options reltol=1e-4
 .param per={1/2.048e6} trst={3*per + 20n}
-.param cycles=14
+.param running=4 cycles={running + 6}
 
 * supplies, references and inputs through the modulator's source impedances
 VDD vdd 0 {vdd}

@@ -1,24 +1,16 @@
-* int1's step: ten running cycles, then -0.8 V against y = +1, read to the end of a long phase 2
-* the deck gives per, trst, the phases, ib1 and the pin drive
-.param tstep={13*per} long_phase=1.2u
+* int1's step: running cycles, then -0.8 V against y = +1, read to the end of a long phase 2
+* the deck gives per, trst, running (even), the phases, ib1 and the pin drive
+.param tstep={(5 + running)*per} long_phase=1.2u
 
 * input steps to -0.8 V during phi2 of the cycle before the step
 VIP inp_s 0 pwl(0 0.9 {tstep - per/2} 0.9 {tstep - per/2 + 1n} 0.5)
 VIN inn_s 0 pwl(0 0.9 {tstep - per/2} 0.9 {tstep - per/2 + 1n} 1.3)
 
 * y alternates over the running cycles, ending at v1 near zero, then +1 for the step
-VY y_s 0 pwl(0 0
-+ {4*per + 20n} 0 {4*per + 21n} {vdd} {5*per + 20n} {vdd} {5*per + 21n} 0
-+ {6*per + 20n} 0 {6*per + 21n} {vdd} {7*per + 20n} {vdd} {7*per + 21n} 0
-+ {8*per + 20n} 0 {8*per + 21n} {vdd} {9*per + 20n} {vdd} {9*per + 21n} 0
-+ {10*per + 20n} 0 {10*per + 21n} {vdd} {11*per + 20n} {vdd} {11*per + 21n} 0
-+ {12*per + 20n} 0 {12*per + 21n} {vdd})
-VYB yb_s 0 pwl(0 {vdd}
-+ {4*per + 20n} {vdd} {4*per + 21n} 0 {5*per + 20n} 0 {5*per + 21n} {vdd}
-+ {6*per + 20n} {vdd} {6*per + 21n} 0 {7*per + 20n} 0 {7*per + 21n} {vdd}
-+ {8*per + 20n} {vdd} {8*per + 21n} 0 {9*per + 20n} 0 {9*per + 21n} {vdd}
-+ {10*per + 20n} {vdd} {10*per + 21n} 0 {11*per + 20n} 0 {11*per + 21n} {vdd}
-+ {12*per + 20n} {vdd} {12*per + 21n} 0)
+VYA y_a 0 pulse(0 {vdd} {4*per + 20n} 1n 1n {per - 1n} {2*per} {running/2})
+VYS y_s y_a pwl(0 0 {(4 + running)*per + 20n} 0 {(4 + running)*per + 21n} {vdd})
+VYBA yb_a 0 pulse({vdd} 0 {4*per + 20n} 1n 1n {per - 1n} {2*per} {running/2})
+VYBS yb_s yb_a pwl(0 0 {(4 + running)*per + 20n} 0 {(4 + running)*per + 21n} {-vdd})
 RY y_s y 50
 RYB yb_s yb 50
 
