@@ -30,6 +30,22 @@ columns. A figure marked *missed* failed its row there. The offset row without m
 """
 
 
+FOOT = """
+Misses
+------
+
+The bsw voltage stress (``switch_stress``) misses at the three crossings at 1.98 V, by up to
+77 mV at -40 C, as it does at ff_hot. The int1 OTA's power (``ota_power``) misses at ff with R
+and C high, as at ff_hot, since it depends on process and supply, not on the passives. Both rows
+are pending with three recorded attempts each (Design failures), so no new row was added for
+them here. Every other row is met at every crossing.
+
+The first run of ``make crossings`` also found the OTA bench's power transient failing at its
+first step at ss, 1.98 V, -40 C and at sf, 1.62 V, -40 C. The bench was mended (Design failures,
+OTA bench failed its first transient step) and the table above is from the run after it.
+"""
+
+
 def read(folder):
     """Row name, about, limit, unit, worst figure and status of one crossing, in table order."""
     table = [line.strip().strip("|").split("|") for line in (folder / "table.md").read_text().splitlines()[2:]]
@@ -64,6 +80,7 @@ def main(arguments):
             _, _, worst, status = results[corner].get(name, ("", "", "not run", "not run"))
             mark = "" if status.startswith("met") else f" *{status.split(' ')[0]}*"
             lines.append(f"     - {worst}{mark}\n")
+    lines.append(FOOT)
     target.write_text("".join(lines))
 
 

@@ -93,16 +93,16 @@ extracted layout; the other blocks are schematics with wire loads set from that 
        tail.
      - The locked ``settling`` row at -40 and 125 C on every corner, on the extracted int1, and
        ``settling_alone`` in ``signoff/int1.toml``. At ss, 1.62 V, 125 C the schematic reads
-       176.2 ns and the extraction SETTLE_EXT ns (README, results).
+       171.4 ns and the extraction 192.9 ns, 196.2 ns for int1 alone (README, results).
      - covered
    * - R10
      - CI time: 23 runs of 400 cycles and 90 offset runs at about 1 s a cycle.
      - serious for the aim
-     - A maximum transient step of 5 ns with breakpoints at the clock edges. The 400-cycle
-       benches run with ``trtol=20``.
-     - One 400-cycle ``density`` run at tt and at ss_cold, recorded in the README's bench table:
-       1.19 s of one core a cycle at ss_cold and 1.18 s at tt in ``make check``, which took 23
-       minutes on 8 cores.
+     - A maximum transient step of 10 ns with breakpoints at the clock edges and ``trtol=20`` in
+       the 400-cycle benches, a short offset record, and int1's extraction simulated with its
+       fingers merged (row C5).
+     - README, bench table: with int1 extracted the 400-cycle runs take 1.8 to 2.3 s of one core
+       a cycle and the whole ``.ci/run`` 230 core-minutes and 31 minutes on 8 cores.
      - pending, over the 1 s budget
    * - S1
      - The offset bench sets REFP = REFN = VCM = 0.9 V. At ss_cold the plain reference gates
@@ -153,7 +153,7 @@ extracted layout; the other blocks are schematics with wire loads set from that 
        pull-down, and a second path holds the bottom plate to the input while the gate charges.
      - Project row ``switch_stress``, 2.0 V at most, every corner; ``make crossings`` at the
        high-supply crossings.
-     - STATE_C2
+     - pending at 1.98 V
    * - C3
      - The extracted summing-node, OTA-input and output wiring of the drawn int1 eat the 12%
        settling margin at ss, 1.62 V, 125 C.
@@ -162,7 +162,7 @@ extracted layout; the other blocks are schematics with wire loads set from that 
        shields every plate net that meets a virtual ground, which also removed a 4.5% step-gain
        error from coupling.
      - Locked ``settling`` on the extracted int1 and ``settling_alone`` in ``signoff/int1.toml``:
-       176.2 ns on the schematic, SETTLE_EXT ns extracted.
+       171.4 ns on the schematic, 192.9 ns extracted and 196.2 ns alone.
      - covered
    * - C4
      - Estimated bottom-plate parasitics differ between files (1.6% of a MIM in the integrators,
@@ -180,7 +180,7 @@ extracted layout; the other blocks are schematics with wire loads set from that 
        with each transistor's fingers merged. Each change was held to 2 mV of integrator state
        over 12 cycles, or to the offset within 11 uV.
      - README, bench table with each bench's core time and the total of ``make check``.
-     - STATE_C5
+     - pending, over the 120 core-minute aim
    * - C6
      - The settling figure drew its band around the end of phase 2, so a response still moving
        passes.

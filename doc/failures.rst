@@ -215,3 +215,18 @@ drift cycles at the default tolerance, and the schematic's spread at ff_hot grew
 0.25 mV (mean plus three sigma). At the default tolerance three settling and eight drift cycles
 read within 13 uV of the long record on the same samples, so the bench keeps the short record
 and drops the loose tolerance.
+
+CI time with the extracted int1
+-------------------------------
+Magic's extraction of int1 holds 489 transistor fingers where the schematic has about 240
+devices, and the first 400-cycle run on it took 757 s of analysis at tt against 476 s on the
+schematic. Four changes went in, each compared with the default settings on the same netlist:
+the fingers of each transistor merged into one instance with m copies and the kit's mult (the
+integrator states within 0.2 mV (v1) and 0.3 mV (v2) over 12 cycles), 10 ns steps in the
+400-cycle benches (0.3 and 0.9 mV), three settling and eight drift cycles in the offset bench
+(13 uV on eight mismatch samples at ff_hot) and four running cycles in the settling benches
+(0.3 ns). Relaxing reltol to 2e-3, vntol and abstol, or chgtol in the 400-cycle benches, and
+trtol=50, halved their time but moved v2 by 7 to 11 mV, over the 2 mV allowed, so none went in.
+A bench without the clock generator was not faster, so its delay chains are not the cost. The
+whole `.ci/run` still takes 230 core-minutes and 31 minutes on 8 cores, against 120
+core-minutes, and stays pending.
