@@ -72,10 +72,6 @@ def via3(part, x, y, net=None):
     part.rect("met4", Box(x - 0.25, y - 0.25, x + 0.25, y + 0.25), net)
 
 
-def via1(part, box, net=None):
-    part.via("met1", "met2", box, net)
-
-
 def stubs(placed, side_y, name_map):
     """Met2 pins of a placed part that end on the edge at side_y, renamed to int1 nets."""
     found = []
@@ -129,7 +125,6 @@ def int1(layout):
         "XDACN": part.place(converter, dacn_x + converter.extent.width, row_y, mirror_x=True, prefix=lambda net: net),
         "XSIN": part.place(switch, sin_x + switch.extent.width, row_y, mirror_x=True, prefix=lambda net: net),
     }
-    row_left, row_right = sip_x, sin_x + switch.extent.width
 
     # pins facing each channel
     upper_pins = stubs(placed_array, array_y, {})
@@ -217,7 +212,7 @@ def int1(layout):
         for x0, x1 in straps[net]:
             part.rect("met2", Box(x0, bottom, x1, top), net)
             for y0, y1 in levels:
-                via1(part, Box(x0, y0, x1, y1), net)
+                part.via("met1", "met2", Box(x0, y0, x1, y1), net)
         part.label("met2", straps[net][0][0] + STRAP / 2, (bottom + top) / 2, net)
     # ground tracks in channel B meet the straps on met3
     for index, net in enumerate(LOWER):
