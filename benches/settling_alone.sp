@@ -2,21 +2,9 @@ papmod settling of int1 alone: bench phases and bias current, four running cycle
 * klu, as in the density bench
 .options klu
 .options reltol=1e-4
-.param per={1/2.048e6} trst={3*per + 20n}
+.include pins.spice
+.param refp_v=1.3 refn_v=0.5 trst={3*per + 20n}
 .param running=4 cycles={running + 6}
-
-* supplies, references and inputs through the modulator's source impedances
-VDD vdd 0 {vdd}
-VRP refp_s 0 1.3
-VRN refn_s 0 0.5
-VCM vcm_s 0 0.9
-VCMI vcmi_s 0 0.2
-RRP refp_s refp 200
-RRN refn_s refn 200
-RCM vcm_s vcm 200
-RCMI vcmi_s vcmi 200
-RIP inp_s inp 1k
-RIN inn_s inn 1k
 
 * 10 uA drawn from IB as the bias block does, with its 1 MOhm
 IIB ib1 0 10u
@@ -45,10 +33,6 @@ RP2 p2_s p2 50
 RP2B p2b_s p2b 50
 RP2D p2d_s p2d 50
 RP2DB p2db_s p2db 50
-
-* synchronous reset, falling 20 ns after a clock rise
-VRST rst_s 0 pwl(0 {vdd} {trst} {vdd} {trst + 1n} 0)
-RRST rst_s rst 50
 
 .include settling_step.spice
 .end

@@ -202,7 +202,7 @@ the lower channel under a ground track.
 | folder | contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block; `dsm2.spice` wires the modulator; `wires.spice` holds the wire loads of the drawn blocks' schematic instances |
-| `benches/` | ngspice decks, one a bench; `sources.spice` holds the pin drive of the modulator benches, `int2_input.spice` the load of int1, `settling_step.spice` the step of both settling benches |
+| `benches/` | ngspice decks, one a bench; `pins.spice` holds the drive of the supply, reference, input and reset pins and `sources.spice` adds the bias current and the clock, `int2_input.spice` the load of int1, `settling_step.spice` the step of both settling benches |
 | `layout/` | the layout scripts of int1 and its parts, and the picture renderer |
 | `papmod/measure/` | the scripts that turn simulator output into figures |
 | `papmod/reduce.py` | merges the fingers of each transistor in the extracted netlist |
