@@ -101,8 +101,8 @@ extracted layout; the other blocks are schematics with wire loads set from that 
      - A maximum transient step of 10 ns with breakpoints at the clock edges and ``trtol=20`` in
        the 400-cycle benches, a short offset record, and int1's extraction simulated with its
        fingers merged (row C5).
-     - README, bench table: with int1 extracted the 400-cycle runs take 1.8 to 2.3 s of one core
-       a cycle and the whole ``.ci/run`` 230 core-minutes and 31 minutes on 8 cores.
+     - README, bench table: with int1 extracted the 400-cycle runs take 1.2 to 2.3 s of one core
+       a cycle, and the whole ``.ci/run`` 156 to 230 core-minutes and 21 to 31 minutes on 8 cores.
      - pending, over the 1 s budget
    * - S1
      - The offset bench sets REFP = REFN = VCM = 0.9 V. At ss_cold the plain reference gates

@@ -228,5 +228,5 @@ integrator states within 0.2 mV (v1) and 0.3 mV (v2) over 12 cycles), 10 ns step
 (0.3 ns). Relaxing reltol to 2e-3, vntol and abstol, or chgtol in the 400-cycle benches, and
 trtol=50, halved their time but moved v2 by 7 to 11 mV, over the 2 mV allowed, so none went in.
 A bench without the clock generator was not faster, so its delay chains are not the cost. The
-whole ``.ci/run`` still takes 230 core-minutes and 31 minutes on 8 cores, against 120
-core-minutes, and stays pending.
+whole ``.ci/run`` still takes 156 to 230 core-minutes and 21 to 31 minutes on 8 cores,
+against 120 core-minutes, and stays pending.

@@ -29,8 +29,8 @@ The picture is made from the drawn GDS by `make plot` (`layout/render.py`).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make check`) in a fresh clone with HOME empty
-on 2026-12-23, at the corner of its column. tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and
+Every figure below comes from the last run of `.ci/run` (`make check`) in a fresh clone with HOME
+empty on 2026-12-23, on the final commit, at the corner of its column. tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and
 -40 C, and ff_hot is ff, 1.98 V and 125 C. Rows on int1 and on the whole modulator simulate int1's
 capacitance-only extraction (Magic, with each transistor's fingers merged, `make extract`); every
 other block is a schematic whose wire loads are set from that extraction. The `stability` rows
@@ -154,31 +154,30 @@ and VCMI, 1 MOhm across the IBIAS source, and CLK and RST through 50 Ohm with 1 
 400-cycle benches run at `trtol=20` with 10 ns steps, the offset bench at the default tolerance
 with 5 ns steps, and the settling benches at 1 ns. Each setting was held to 2 mV of integrator
 state over 12 cycles, or 13 uV of offset, against the default (Design failures). The core time is
-ngspice's analysis time of one run in the `.ci/run` above, eight runs in parallel.
+ngspice's analysis time of one run in the last `.ci/run`, eight runs in parallel.
 
 | bench | circuit and stimulus | figures | core time a run |
 |---|---|---|---|
-| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` | error, value, code | 719 to 924 s (1.8 to 2.3 s a cycle) |
-| `offset` | int1, clkgen, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 23 to 68 s |
-| `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, step_gain | 82 to 118 s |
-| `settling` in `signoff/int1.toml` | the same step on int1 alone, phases and bias current from the bench | t_settle_ns, step_gain | 91 to 120 s |
-| `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 396 s |
-| `stability` | each schematic OTA in each phase's network, Middlebrook double injection | pm_int1_deg, pm_int2_deg, pm_cm_deg | 4 to 12 s |
-| `startup` | whole modulator, supply and IBIAS ramp over 10 us, no reset | cm_error_mv | 279 to 306 s |
-| `reset` | whole modulator, full-scale input, first phase 2 after RST | cm_error_mv | 35 to 39 s |
-| `comp` | comparator with phase 1 from the bench, trip points by bisection | offset, hysteresis, decision time, power | 6 to 13 s |
-| `switches` | every switch kind with its load, gear at 0.02 ns steps | resistances, stress | 118 to 138 s |
-| `clkgen`, `ota` | one block with its load | the block budgets | 4 to 8 s |
+| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` | error, value, code | 500 to 638 s (1.2 to 1.6 s a cycle) |
+| `offset` | int1, clkgen, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 21 to 39 s |
+| `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, step_gain | 67 to 83 s |
+| `settling` in `signoff/int1.toml` | the same step on int1 alone, phases and bias current from the bench | t_settle_ns, step_gain | 56 to 75 s |
+| `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 229 s |
+| `stability` | each schematic OTA in each phase's network, Middlebrook double injection | pm_int1_deg, pm_int2_deg, pm_cm_deg | 4 to 11 s |
+| `startup` | whole modulator, supply and IBIAS ramp over 10 us, no reset | cm_error_mv | 138 to 190 s |
+| `reset` | whole modulator, full-scale input, first phase 2 after RST | cm_error_mv | 17 to 30 s |
+| `comp` | comparator with phase 1 from the bench, trip points by bisection | offset, hysteresis, decision time, power | 6 to 10 s |
+| `switches` | every switch kind with its load, gear at 0.02 ns steps | resistances, stress | 87 to 89 s |
+| `clkgen`, `ota` | one block with its load | the block budgets | 3 to 5 s |
 
-The whole `.ci/run` took 31 min 12 s on 8 cores, 230 core-minutes (`time`, user), of which the
-ngspice runs account for 227: 110 for the eight 400-cycle runs, 61 for the 93 offset runs, 21 for
-the twelve settling runs, 14 for startup and 7 for power. It misses both the 120 core-minutes
-that the model's agreement runs need room for and the 30-minute aim. An earlier `make check` on
-the same machine, with eight running settling cycles and the comparator sampled at three corners,
-took 22 min 34 s and about 170 core-minutes. Its density runs took 589 to 694 s and its power run
-225 s, against 719 to 924 s and 396 s in the fresh clone with the same netlists, so a good part of
-the spread is the machine's own. The plan budgets 1 s of one core a modulator cycle
-at ss_cold; the 400-cycle runs took 1.5 to 2.3 s. Both stand in `signoff/pending`.
+The last `.ci/run` took 20 min 37 s on 8 cores and 156 core-minutes (`time`, user), of which
+the ngspice runs account for 154: 78 for the eight 400-cycle runs, 40 for the 93 offset runs, 14
+for the twelve settling runs, 8 for startup and 4 for power. That meets the 30-minute aim but not
+the 120 core-minutes that leave room for the model's agreement runs. The same runs vary with the
+machine: an earlier `.ci/run` the same day, with the same netlists and bench contents, took
+31 min 12 s and 230 core-minutes (density 719 to 924 s a run, power 396 s). The plan budgets 1 s
+of one core a modulator cycle at ss_cold; the 400-cycle runs took 1.2 to 2.3 s in the two runs.
+Both stand in `signoff/pending`.
 
 ## Layout
 
