@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: convert check test signoff setup layout extract crossings plot
+.PHONY: convert check test signoff setup layout extract crossings plot sweep datasheet
 
 # modulator on transistors at tt for one DC input
 convert: setup
@@ -34,7 +34,10 @@ signoff: setup extract
 setup:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 	@command -v signoff >/dev/null || { echo "signoff is missing: the sign-off command must be installed" >&2; exit 1; }
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+	@test -d "$(FLOW_HOME)" || { echo "FLOW_HOME does not name OpenROAD-flow-scripts" >&2; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c "import numpy, scipy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || $(KLAYOUT_PYTHON) -m pip install --quiet klayout
 
 # block benches at the crossings of process, supply and temperature, outside CI
@@ -54,3 +57,9 @@ crossings: setup extract
 # picture of the drawn int1 for the datasheet, committed
 plot: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/layout/int1.gds doc/int1_layout.png
+
+# SNDR of the model against input amplitude at both OSRs, outside CI; PARAMS names a parameter
+# file (JSON) from a model run, else the ideal loop is swept
+PARAMS ?=
+sweep: setup
+	$(PYTHON) -m model.sweep $(PARAMS) --out build/model/sweep.csv

@@ -11,7 +11,6 @@ UNIT = 15.66
 GAP = 1.6  # capm to capm, over the 1.48 that a neighbour's bottom plate needs
 CLEAR = 1.4  # capm to wiring met3, over the 1.34 of capm.11
 COLUMNS = range(-1, 9)
-ROWS = range(-1, 8)
 
 # The plates that meet a virtual ground in either phase (X, N, T, A and H of each side) take a ground
 # trunk or bus on both sides. Beside a swinging B or OUT net they had added up to 4% to the step gain.
@@ -85,7 +84,7 @@ def channel_of(column):
 
 
 def capacitor_array(layout, columns):
-    """Units in 8 columns of 7; columns maps a column to its (top plate, bottom plate) nets, bottom row first.
+    """Units in 8 columns; columns maps a column to its (top plate, bottom plate) nets, bottom row first.
 
     Every other unit, the ring around them included, is a dummy on VSS.
     """
@@ -116,7 +115,11 @@ def capacitor_array(layout, columns):
         bus_y.setdefault(net, []).append((y0, y0 + BUS_WIDTH))
         previous = net
     array_y = y0 + BUS_WIDTH + 1.5
-    row_y = {row: array_y + (row + 1) * (UNIT + GAP) for row in ROWS}
+    heights = {len(units) for units in columns.values()}
+    if len(heights) != 1:
+        raise ValueError(f"columns of unequal height {sorted(heights)}")
+    rows = heights.pop()
+    row_y = {row: array_y + (row + 1) * (UNIT + GAP) for row in range(-1, rows + 1)}
 
     trunk_x = {}
     for channel, names in TRUNKS.items():
@@ -134,10 +137,10 @@ def capacitor_array(layout, columns):
     reach = {}
     for column in COLUMNS:
         channel, left = channel_of(column)
-        for row in ROWS:
+        for row in row_y:
             x0, y0 = column_x[column], row_y[row]
             part.place(unit, x0, y0, prefix=lambda net: None)
-            top, bottom = columns[column][row] if column in columns and 0 <= row < 7 else ("VSS", "VSS")
+            top, bottom = columns[column][row] if column in columns and 0 <= row < rows else ("VSS", "VSS")
             for net, (low, high), metal in ((top, TOP_TAB, "met4"), (bottom, BOTTOM_TAB, "met3")):
                 index = trunk_index(channel, net, left)
                 tx0, tx1 = trunk_x[channel][index]
@@ -156,7 +159,7 @@ def capacitor_array(layout, columns):
         for index, net in enumerate(names):
             tx0, tx1 = trunk_x[channel][index]
             # shields run the full height
-            top = row_y[7] + BOTTOM_TAB[1] if net == "VSS" else reach.get((channel, index))
+            top = row_y[rows] + BOTTOM_TAB[1] if net == "VSS" else reach.get((channel, index))
             if top is None:
                 continue
             if net == "VSS" or channel == 4:

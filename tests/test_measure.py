@@ -135,7 +135,23 @@ def read_like(columns):
 
 # settling
 
-def settling_table(step, tau, gain_input=-1.6, phase=1.2e-6, record_ends_in_phase=True):
+def slewed(t, step, tau, slew, kick=0.0):
+    """Output that kicks back by kick times the step in 5 ns, slews at a constant rate until it is
+    slew*tau from its final value, then settles."""
+    if slew is None:
+        return step * (1 - math.exp(-t / tau))
+    if kick:
+        if t < 5e-9:
+            return -kick * step * t / 5e-9
+        return slewed(t - 5e-9 - kick * abs(step) / slew, step, tau, slew) if t > 5e-9 + kick * abs(step) / slew \
+            else -kick * step + math.copysign(slew * (t - 5e-9), step)
+    knee = abs(step) / slew - tau
+    if t < knee:
+        return math.copysign(slew * t, step)
+    return step - math.copysign(slew * tau * math.exp(-(t - knee) / tau), step)
+
+
+def settling_table(step, tau, gain_input=-1.6, phase=1.2e-6, record_ends_in_phase=True, slew=None, kick=0.0):
     start = 737.5e-9
     end = start + phase
     stop = end if record_ends_in_phase else end + 100e-9
@@ -145,7 +161,7 @@ def settling_table(step, tau, gain_input=-1.6, phase=1.2e-6, record_ends_in_phas
         if t < start:
             v1.append(0.0)
         elif t <= end:
-            v1.append(step * (1 - math.exp(-(t - start) / tau)))
+            v1.append(slewed(t - start, step, tau, slew, kick))
         else:
             v1.append(v1[-1])
     p2 = [1.8 if start <= t < end or record_ends_in_phase and t >= start else 0.0 for t in time]
@@ -164,6 +180,33 @@ def test_settling_exponential():
     figures = settling.measure(settling_table(-0.4, tau))
     assert figures["t_settle_ns"] == pytest.approx(tau * math.log(1000) * 1e9, rel=0.005)
     assert figures["step_gain"] == pytest.approx(0.25, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [-0.4, 0.4])
+def test_settling_slew_and_tail(step):
+    # 4 V/us for 87 ns, then 13 ns: the first integrator's step at ss, 125 C looks like this
+    figures = settling.measure(settling_table(step, 13e-9, gain_input=step / 0.25, slew=4e6))
+    assert figures["slew_v_per_us"] == pytest.approx(4.0, rel=0.01)
+    assert figures["tau_ns"] == pytest.approx(13.0, rel=0.01)
+    knee = 0.4 / 4e6 - 13e-9
+    assert figures["t_settle_ns"] == pytest.approx((knee + 13e-9 * math.log(4e6 * 13e-9 / 0.4e-3)) * 1e9, rel=0.005)
+
+
+@pytest.mark.parametrize("step", [-0.4, 0.4])
+def test_settling_slew_after_a_kick(step):
+    # the output first jumps 90% of the step the wrong way, then slews back at 7 V/us
+    figures = settling.measure(settling_table(step, 12e-9, gain_input=step / 0.25, slew=7e6, kick=0.9))
+    assert figures["slew_v_per_us"] == pytest.approx(7.0, rel=0.01)
+    assert figures["tau_ns"] == pytest.approx(12.0, rel=0.01)
+
+
+@pytest.mark.parametrize("taus", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_settling_tail_of_a_single_pole(taus):
+    first, second = (settling.measure(settling_table(-0.4, tau)) for tau in taus)
+    assert first["tau_ns"] == pytest.approx(taus[0] * 1e9, rel=0.01)
+    assert second["tau_ns"] == pytest.approx(taus[1] * 1e9, rel=0.01)
+    # a single pole moves from 10% to 50% in tau ln(0.9/0.5)
+    assert first["slew_v_per_us"] == pytest.approx(0.16 / (taus[0] * math.log(1.8)) * 1e-6, rel=0.01)
 
 
 def test_settling_single_pole_past_the_limit():

@@ -3,8 +3,8 @@ from .table import MeasureError, crossings, read_table, reset_release, sample
 COLUMNS = ["time", "clk", "rst", "bit", "vin", "vref", "vdd", "cycles"]
 
 
-def bit_density(table):
-    """Share of ones in the bitstream, counted from the first decision after reset."""
+def decisions(table):
+    """Bits read at each CLK fall, from the first decision after reset."""
     time, vdd = table["time"], table["vdd"][0]
     threshold = vdd / 2
     release = reset_release(table)
@@ -18,13 +18,19 @@ def bit_density(table):
             reads.append(later[0])
     if len(reads) < cycles:
         raise MeasureError(f"{len(reads)} decisions recorded, {cycles} wanted")
-    ones = 0
+    bits = []
     for at in reads[:cycles]:
         level = sample(time, table["bit"], at)
         if 0.3 * vdd < level < 0.7 * vdd:
             raise MeasureError(f"BIT at {level:.3f} V, no logic level, at {at:g} s")
-        ones += level > threshold
-    return ones / cycles
+        bits.append(int(level > threshold))
+    return bits
+
+
+def bit_density(table):
+    """Share of ones in the bitstream, counted from the first decision after reset."""
+    bits = decisions(table)
+    return sum(bits) / len(bits)
 
 
 def code(value):

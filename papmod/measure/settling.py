@@ -1,3 +1,5 @@
+import math
+
 from .table import MeasureError, crossings, read_table, sample
 
 COLUMNS = ["time", "p2", "v1", "ustep", "tstep", "vdd"]
@@ -16,6 +18,18 @@ def step_window(table):
     return starts[-1], stops[0] if stops else time[-1]
 
 
+def time_inside(points, final, band, start):
+    """Last time that the output enters the band around its final value."""
+    inside = start
+    for (t0, va), (t1, vb) in zip(points, points[1:]):
+        outside0, outside1 = abs(va - final) - band, abs(vb - final) - band
+        if outside1 > 0:
+            inside = t1
+        elif outside0 > 0:
+            inside = t0 + (t1 - t0) * outside0 / (outside0 - outside1)
+    return inside
+
+
 def measure(table):
     time, v1 = table["time"], table["v1"]
     start, stop = step_window(table)
@@ -28,19 +42,25 @@ def measure(table):
     points += [(t, v) for t, v in zip(time, v1) if start < t < stop]
     points.append((stop, final))
 
-    settled = start
-    for (t0, va), (t1, vb) in zip(points, points[1:]):
-        outside0, outside1 = abs(va - final) - band, abs(vb - final) - band
-        if outside1 > 0:
-            settled = t1
-        elif outside0 > 0:
-            settled = t0 + (t1 - t0) * outside0 / (outside0 - outside1)
+    settled = time_inside(points, final, band, start)
     if stop - start < PHASE_MARGIN * (settled - start):
         raise MeasureError(
             f"phase 2 of {(stop - start) * 1e9:.0f} ns is too short to give the value settled to"
             f" after {(settled - start) * 1e9:.0f} ns")
+
+    # linear time constant from the tail, slew rate from 10% to 50% of the step
+    # The output first kicks away from its target through Ci1, so the slew is read where it
+    # last passes 10% and 50% on its way back, not where it first leaves.
+    tail = time_inside(points, final, 10 * band, start)
+    tau = (settled - tail) / math.log(10)
+    early = time_inside(points, final, 0.9 * abs(step), start)
+    middle = time_inside(points, final, 0.5 * abs(step), start)
+    if tau <= 0 or middle <= early:
+        raise MeasureError("the step has no exponential tail or no rising edge to read")
     return {
         "t_settle_ns": (settled - start) * 1e9,
+        "tau_ns": tau * 1e9,
+        "slew_v_per_us": 0.4 * abs(step) / (middle - early) * 1e-6,
         "step_gain": step / table["ustep"][0],
         "step_v": step,
     }
