@@ -3,7 +3,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: convert check test signoff setup layout extract crossings plot sweep datasheet
+.PHONY: convert check test signoff setup layout extract crossings plot sweep records datasheet
 
 # modulator on transistors at tt for one DC input
 convert: setup
@@ -63,3 +63,17 @@ plot: layout
 PARAMS ?=
 sweep: setup
 	$(PYTHON) -m model.sweep $(PARAMS) --out build/model/sweep.csv
+
+# transistor and model records behind the datasheet's plots, outside CI: overload and recovery at
+# tt, the settling step at ss, 1.62 V, 125 C, and the model's parameters at ff_hot
+records: setup extract
+	rm -rf build/records
+	signoff sim records/papmod.toml overload --corner tt -j 1 --out build/records/overload
+	signoff sim records/papmod.toml settling --corner ss_cold --at temp=125 -j 1 --out build/records/settling
+	signoff sim records/papmod.toml model --corner ff_hot -j 1 --out build/records/model
+
+# the datasheet's plots from the last signoff run (RUN) and make records
+RUN ?= build/signoff/papmod
+datasheet:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py $(RUN) build/records doc

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from papmod.measure import commonmode, density, drift, power, settling, stability
+from papmod.measure import commonmode, density, drift, overload, power, settling, stability
 from papmod.measure.table import MeasureError, average, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -433,3 +433,29 @@ def test_command_prints_figures(tmp_path):
     assert result.returncode == 0
     assert "error = 0\n" in result.stdout
     assert "value = 0.75\n" in result.stdout
+
+
+# overload recovery
+
+def test_recovery_counts_the_bad_stretch():
+    # ideal 3/4: a run of ones, then the pattern 1110 forever
+    bits = [1] * 40 + [1, 1, 1, 0] * 60
+    # the first window with at most 26 ones starts at decision 32
+    assert overload.recovery(bits, 0.75) == 32
+
+
+@pytest.mark.parametrize("ones", [20, 60])
+def test_longer_overload_tail_recovers_later(ones):
+    bits = [1] * ones + [1, 1, 1, 0] * 60
+    other = [1] * (80 - ones) + [1, 1, 1, 0] * 60
+    first, second = overload.recovery(bits, 0.75), overload.recovery(other, 0.75)
+    assert (first < second) == (ones < 80 - ones)
+
+
+def test_recovery_at_once():
+    assert overload.recovery([1, 0] * 100, 0.5) == 0
+
+
+def test_no_recovery_fails():
+    with pytest.raises(MeasureError):
+        overload.recovery([1] * 200, 0.75)

@@ -2,11 +2,12 @@ import os
 import sys
 from pathlib import Path
 
-from . import commonmode, density, drift, power, settling, stability
+from . import commonmode, density, drift, overload, power, settling, stability
 from .table import MeasureError
 
 BENCHES = {
     "density": density.run,
+    "overload": overload.run,
     "offset": drift.run,
     "settling": settling.run,
     "power": power.run,
