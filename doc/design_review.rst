@@ -9,9 +9,9 @@ kind found while the first circuits were simulated, kept here because they chang
 C1 to C9 are the review of the work on corners, mismatch and the drawn first integrator.
 
 The state column reads *covered* when the named bench runs in CI at every corner and holds its
-row, *pending* when the figure is measured but listed in ``signoff/pending`` with its reason, and
-*later* when the part that the test needs is not built yet. Benches that hold int1 simulate its
-extracted layout; the other blocks are schematics with wire loads set from that extraction.
+row, and *pending* when the figure is measured but listed in ``signoff/pending`` with its reason.
+Benches that hold int1 simulate its extracted layout; the other blocks are schematics with wire
+loads set from that extraction.
 
 .. list-table::
    :header-rows: 1
@@ -54,8 +54,10 @@ extracted layout; the other blocks are schematics with wire loads set from that 
      - 25-bit decimator registers wrap at positive overload (766 ones make +2^24).
      - serious
      - 26-bit integrators and combs with saturation after scaling.
-     - decimator bench vectors of all ones and all zeros at both OSRs across an OSR_SEL change.
-     - later
+     - ``sinc3`` bench: runs of all ones and all zeros of at least four words at both OSRs, with
+       OSR_SEL changed inside them in both directions, against the reference decimator in
+       unbounded integers. A copy with 25-bit registers gave 11 failing words.
+     - covered
    * - R5
      - C4 in the signal path halves the charge, so a1 becomes 1/8.
      - serious
@@ -71,21 +73,31 @@ extracted layout; the other blocks are schematics with wire loads set from that 
        and not Y) with phi2d, through inverters that trip well below mid-rail, so a metastable
        latch closes neither.
      - ``density`` and ``transfer`` count from the first decision after release, ``transfer``
-       includes 0.05 V.
+       includes 0.05 V. The ``agreement`` bench reads Y in the first phase 2 after release from
+       the transistor run and gives the model that decision (see the design failure on the
+       comparator's arm node).
      - covered
    * - R7
      - A signed figure read by a lone-max row passes by being negative.
      - minor
      - Rows read magnitudes. Signed values are printed under names that no row reads.
      - Known-answer tests of each measurement with a positive and a negative error
-       (``tests/test_measure.py``).
+       (``tests/test_measure.py``). The ``agreement`` bench prints ``density_diff`` as a
+       magnitude and ``density_diff_signed`` beside it.
      - covered
    * - R8
      - The planted fault "Cs1 halved" moves SNDR by 1 dB and fails no row.
      - serious
      - The model fault is Cs1 of eight units (a1 = 1/2) in the schematic and the layout script.
-     - A fault entry failing the OSR-256 SNDR row, with a model run recorded first.
-     - later
+       The capacitor array takes its height from the layout script's table, so the patched int1
+       is drawn with eight units a side and still matches its schematic.
+     - ``[[fault]]`` failing ``sndr_osr256``, rebuilt by ``make extract``. Recorded first with
+       the patch applied in a copy (``signoff sim signoff/papmod.toml model --corner tt``): the
+       settling bench read a step gain of 0.504, and the model gave 56.2 dB at OSR 256 and
+       28.7 dB at OSR 64, against 89.6 and 69.7 dB without it. The model with those parameters
+       and b2 set back to 2 a1 a2 gave 76.3 and 69.7 dB, so most of the loss comes from
+       b2 = a1 a2, which puts both poles of the loop filter on the unit circle.
+     - covered
    * - R9
      - GBW falls to about 9 MHz at ss, 125 C, and 0.1% settling takes over 200 ns.
      - serious

@@ -230,3 +230,36 @@ trtol=50, halved their time but moved v2 by 7 to 11 mV, over the 2 mV allowed, s
 A bench without the clock generator was not faster, so its delay chains are not the cost. The
 whole ``.ci/run`` still takes 156 to 230 core-minutes and 21 to 31 minutes on 8 cores,
 against 120 core-minutes, and stays pending.
+
+Slew rate read from the kick of the step
+----------------------------------------
+The first slew figure of the settling bench took the slope from 10% to 50% of the step, measured
+from where the output first left its old value. In int1 the output first kicks about 90% of the
+step the wrong way through Ci1 when Cs1 reaches the summing node, then slews back at about
+7 V/us, so the figure read 578 V/us at tt and the model saw no slewing at all. The bench now reads
+the slope where the output last passes 10% and 50% on its way to the final value, with a
+known-answer test of a kicked step. The model does not know the kick, so the loop bench gives it
+the slew rate at which a slew and the measured tail settle the bench's step to 0.1% in the
+measured time (3.4 V/us at tt).
+
+Comparator armed in the release cycle of the 400-cycle runs
+-----------------------------------------------------------
+In the density deck at tt and 0.05 V (``trtol=20``, 10 ns steps) the comparator's arm node fell
+from 1.8 V to 0.1 V at the CLK rise of the release cycle. The latch then fired on v2 = 0, and Y
+rose as RST fell, so the first integration after reset used Y = 1 and not the preset Y = 0. The
+same modulator with 2 ns steps, at the default tolerance and at ``trtol=20``, kept the arm node
+high and Y low through the release cycle. The model's first bits matched the transistors for
+eight decisions only once its first update used Y = 1. No circuit fault has been shown, since
+only the loose step moved the node, and the comparator was not changed. Instead, the agreement
+bench reads Y in the first phase 2 after release from each transistor run and gives the model the
+same decision, and prints it as ``release_decision``. Whether the arm node holds at the P1 edge
+with margin at every corner was not checked at fine steps.
+
+Model fault voided at ss_cold
+-----------------------------
+In the first ``.ci/run`` with the model, the planted fault of Cs1 made of eight units was not
+caught. With twice the sampling capacitor at ss, 1.62 V, -40 C the first integrator's step took
+longer than a quarter of the settling bench's 1.2 us phase, the settling measurement refused the
+reading, the model bench stopped, and the row had no value at that corner, so no item went from
+pass to fail. The loop bench now runs the settling deck again with a 6 us phase when the first
+reading is refused, and only then, so the clean runs are unchanged.

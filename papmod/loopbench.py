@@ -141,7 +141,13 @@ def loop_benches(folder):
     clock, _ = run_deck("clkgen", folder, ["phase_ns"])
     ota, _ = run_deck("ota", folder, ["gain_db"])
     _, step_folder = run_deck("settling", folder, [])
-    step = settling.run(step_folder)
+    try:
+        step = settling.run(step_folder)
+    except settling.PhaseTooShort:
+        # a step slower than a quarter of the long phase, as with a wrong capacitor ratio, is
+        # run again with a phase long enough to read it
+        _, step_folder = run_deck("settling", folder / "long", [], {"long_phase": "6u"})
+        step = settling.run(step_folder)
     comp, _ = run_deck("comp", folder, ["offset_mv", "hysteresis_mv"])
     parameters = {
         "vref_v": VREF_V,

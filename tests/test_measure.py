@@ -437,25 +437,16 @@ def test_command_prints_figures(tmp_path):
 
 # overload recovery
 
-def test_recovery_counts_the_bad_stretch():
-    # ideal 3/4: a run of ones, then the pattern 1110 forever
-    bits = [1] * 40 + [1, 1, 1, 0] * 60
-    # the first window with at most 26 ones starts at decision 32
-    assert overload.recovery(bits, 0.75) == 32
-
-
-@pytest.mark.parametrize("ones", [20, 60])
-def test_longer_overload_tail_recovers_later(ones):
-    bits = [1] * ones + [1, 1, 1, 0] * 60
-    other = [1] * (80 - ones) + [1, 1, 1, 0] * 60
-    first, second = overload.recovery(bits, 0.75), overload.recovery(other, 0.75)
-    assert (first < second) == (ones < 80 - ones)
+@pytest.mark.parametrize("held, stuck", [(1, 24), (0, 9)])
+def test_recovery_counts_the_held_run(held, stuck):
+    bits = [held] * stuck + [1 - held, held, 1 - held] * 20
+    assert overload.recovery(bits, held) == stuck
 
 
 def test_recovery_at_once():
-    assert overload.recovery([1, 0] * 100, 0.5) == 0
+    assert overload.recovery([0, 1, 1], 1) == 0
 
 
 def test_no_recovery_fails():
     with pytest.raises(MeasureError):
-        overload.recovery([1] * 200, 0.75)
+        overload.recovery([1] * 200, 1)

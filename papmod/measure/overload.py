@@ -2,26 +2,18 @@ from . import density
 from .table import MeasureError, crossings, read_table, reset_release, sample
 
 COLUMNS = ["time", "clk", "rst", "bit", "v1", "v2", "vin", "vover", "vref", "vdd", "over", "cycles"]
+# window of the plotted running density
 WINDOW = 32
-# a window of 32 decisions may miss the ideal count by two
-SLACK = 2 / WINDOW
 
 
-def recovery(bits, ideal):
-    """Decisions after the input returns until every later window of 32 keeps its density."""
-    last = len(bits) - WINDOW
-    if last < WINDOW:
-        raise MeasureError(f"{len(bits)} decisions after the input returned, too few to judge recovery")
-    settled = None
-    for start in range(last + 1):
-        share = sum(bits[start:start + WINDOW]) / WINDOW
-        if abs(share - ideal) > SLACK:
-            settled = None
-        elif settled is None:
-            settled = start
-    if settled is None or settled > last - WINDOW:
-        raise MeasureError("the density did not return within the record")
-    return settled
+def recovery(bits, held):
+    """Decisions after the input returns for which the bitstream still holds its overload value."""
+    stuck = 0
+    for bit in bits:
+        if bit != held:
+            return stuck
+        stuck += 1
+    raise MeasureError(f"the bitstream held {held} for all {len(bits)} decisions after the input returned")
 
 
 def measure(table):
@@ -37,7 +29,8 @@ def measure(table):
         "overload_density": sum(bits[:over]) / over,
         "overload_v1_peak": max(state[0] for state in states),
         "overload_v2_peak": max(state[1] for state in states),
-        "recovery_cycles": recovery(bits[over:], (1 + table["vin"][0] / vref) / 2),
+        "recovery_cycles": recovery(bits[over:], int(table["vover"][0] > 0)),
+        "density_after": sum(bits[over:]) / len(bits[over:]),
     }
 
 

@@ -8,6 +8,10 @@ TOLERANCE = 1e-3
 PHASE_MARGIN = 4
 
 
+class PhaseTooShort(MeasureError):
+    pass
+
+
 def step_window(table):
     """Phase 2 that holds the time tstep, to its fall or to the end of the record."""
     time, threshold, at = table["time"], table["vdd"][0] / 2, table["tstep"][0]
@@ -44,7 +48,7 @@ def measure(table):
 
     settled = time_inside(points, final, band, start)
     if stop - start < PHASE_MARGIN * (settled - start):
-        raise MeasureError(
+        raise PhaseTooShort(
             f"phase 2 of {(stop - start) * 1e9:.0f} ns is too short to give the value settled to"
             f" after {(settled - start) * 1e9:.0f} ns")
 

@@ -1,16 +1,20 @@
 # papmod
 
 papmod is telemetry ADC IP for a power-management chip on SKY130. It is a second-order, one-bit,
-fully differential switched-capacitor delta-sigma modulator running at a 2.048 MHz clock. Its
-first integrator is a Haug-Maloberti-Temes auto-zeroed integrator, which cancels the OTA's offset
-and finite-gain error, because that offset reaches the code unshaped. A sinc3 decimator in
-SystemVerilog will turn the bitstream into 24-bit words at OSR 256 or 64. The analog circuits are
-hand-written SPICE on sky130A's nfet_01v8, pfet_01v8 and cap_mim_m3_1, simulated in ngspice.
+fully differential switched-capacitor delta-sigma modulator running at a 2.048 MHz clock, and a
+sinc3 decimator that turns the bitstream into 24-bit words at OSR 256 (8 kS/s, 4 kHz band) or
+OSR 64 (32 kS/s, 16 kHz band). Its first integrator is a Haug-Maloberti-Temes auto-zeroed
+integrator, which cancels the OTA's offset and finite-gain error, because that offset reaches the
+code unshaped. The analog circuits are hand-written SPICE on sky130A's nfet_01v8, pfet_01v8 and
+cap_mim_m3_1, simulated in ngspice; the first integrator is drawn with klayout.db. The decimator
+is SystemVerilog on sky130_fd_sc_hd, taken through the stock OpenROAD flow. A Python model of the
+loop takes its parameters from the block benches and predicts SNDR. The datasheet is
+`doc/datasheet.rst`.
 
 ```
-INP,INN --> int1 (HMT) --v1--> int2 --v2--> comp --Y,YB--+--> BIT
-REFP,REFN --> dac --'           dac --'                   |
-               ^                 ^                        |
+INP,INN --> int1 (HMT) --v1--> int2 --v2--> comp --Y,YB--+--> BIT --> sinc3 --> DOUT[23:0], DRDY
+REFP,REFN --> dac --'           dac --'                   |             ^
+               ^                 ^                        |             OSR_SEL
                '------ Y, YB ----'------------------------'
 CLK --> clkgen --> phi1, phi1d, phi2, phi2d and complements, to every switch and the latch
 IBIAS --> bias --> ota (int1), ota (int2), comp       VCM 0.9 V, output common mode
@@ -18,19 +22,13 @@ IBIAS --> bias --> ota (int1), ota (int2), comp       VCM 0.9 V, output common m
 ```
 
 Both integrators delay by one sample, with a1 = 1/4, a2 = 1/2 and b2 = 1/4, so the noise
-transfer function is (1 - z^-1)^2. The first integrator, the block that sets the offset, is drawn
-with klayout.db (`layout/int1.py`) and passes DRC and LVS, and its offset and settling are signed
-off on its extraction. The decimator and the Python model of the loop are not built yet (see
-Status).
-
-![int1 as drawn, 281 x 356 um: the capacitor array above, the switch row, the OTA below](doc/int1_layout.png)
-
-The picture is made from the drawn GDS by `make plot` (`layout/render.py`).
+transfer function is (1 - z^-1)^2.
 
 ## Results
 
 Every figure below comes from the last run of `.ci/run` (`make check`) in a fresh clone with HOME
-empty on 2026-12-23, on the final commit, at the corner of its column. tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and
+empty on 2026-12-23, at the corner of its column (the commit it ran on and what changed after it
+are under Benches). tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and
 -40 C, and ff_hot is ff, 1.98 V and 125 C. Rows on int1 and on the whole modulator simulate int1's
 capacitance-only extraction (Magic, with each transistor's fingers merged, `make extract`); every
 other block is a schematic whose wire loads are set from that extraction. The `stability` rows
@@ -49,10 +47,18 @@ the schematic OTA in each phase's network.
 | power of the analog core, clock generator and bias at -6 dBFS (`power`) | at most 1.3 mW | 0.538 mW | | |
 | phase margin, int1, int2 and common mode, schematic OTA (`stability_int1`, `_int2`, `_cm`) | at least 60, 60, 45 deg | 86.1, 70.9, 69.2 | 86.8, 69.8, 69.4 | 85.3, 70.0, 68.9 |
 | output common-mode error 50 us after the supply ramp (`startup`) | at most 20 mV | 2.3 mV | 2.6 mV | 7.3 mV |
-| SNDR at OSR 256 and 64, model (`sndr_osr256`, `sndr_osr64`) | at least 84, 66 dB | not built | | |
-| model against transistors (`agreement`) | at most 0.008 | not built | | |
+| SNDR at OSR 256, -6 dBFS, 1 kHz, model (`sndr_osr256`) | at least 84 dB | 89.7 dB | 90.9 dB | 88.1 dB |
+| SNDR at OSR 64, -6 dBFS, 4 kHz, model (`sndr_osr64`) | at least 66 dB | 69.5 dB | 69.9 dB | 68.9 dB |
+| model against transistors, density over 400 cycles at -0.6, -0.3, 0.05, 0.3 and 0.6 V (`agreement`) | at most 0.008 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0.0025, 0, 0.0025, 0 |
+| decimator words differing from the reference, words compared (`sinc3_bench`, `sinc3_words`) | 0, at least 500 | 0, 734 | | |
+| unknown output bits after reset in Icarus (`sinc3_reset`) | 0 | 0 | | |
+| routing and antenna violations, worst setup and hold slack at slow and fast with 5% derate (`sinc3_route`, `_setup`, `_hold`) | 0, at least 0, at least 0 | 0, 193.43 ns, 0.256 ns | | |
 
-The stretch offset row (within ±0.2 mV) is met on the extraction. `signoff run
+The stretch offset row (within ±0.2 mV) is met on the extraction. The stretch SNDR row (90 dB at
+OSR 256) is met at ss_cold only; it is printed and gates nothing, and would need Cs1 and C4 of
+about 4 pF. The model and agreement benches receive int1's extraction through signoff's
+netlist, like the deck benches. The decimator rows run once, at no corner: Icarus has none, and
+the flow times its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries. `signoff run
 signoff/int1.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and Magic's
 rules and an LVS match for int1 and for the OTA, bsw and dac drawn inside it, `settling_alone` at
 every corner, and the planted layout fault (one Cs1 unit on the wrong plate) caught by LVS.
@@ -119,20 +125,25 @@ temperature outside these corners are recorded in the document Crossings.
 | VCMI | analog input | 0.2 V, common mode of the virtual grounds |
 | IBIAS | analog input | 10 uA into the pin |
 | BIT | output | bitstream, 1 for a positive decision, read at CLK fall |
-| OSR_SEL, DOUT[23:0], DRDY | decimator | not built yet |
+| OSR_SEL | input | 0: OSR 256, 1: OSR 64, sampled at CLK rise |
+| DOUT[23:0] | output | two's complement word, ±2^23 at ±full scale, saturating |
+| DRDY | output | high for one CLK period per word |
 
 While RST is high, both integrators are held at their operating point and the comparator's SR
 latch holds Y = 0. The first decision counted is the one latched at the first CLK rise after RST
-falls.
+falls. The decimator captures BIT at CLK fall, and after reset or a change of OSR_SEL it holds
+back its first three words.
 
 ## Tools and set-up
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and is
 not part of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with
-the sky130A PDK under `$PDK_ROOT`, Python 3 with pytest, and the klayout Python module (taken from
-`$PYTHON_EXE` where it is set). The make targets install ngspice (from Debian's packages), pytest
-and klayout where they are missing.
+the sky130A PDK under `$PDK_ROOT`, Python 3 with pytest, numpy and scipy, the klayout Python module
+(taken from `$PYTHON_EXE` where it is set), Icarus Verilog, and OpenROAD-flow-scripts under
+`$FLOW_HOME` with Yosys and OpenROAD. The make targets install ngspice and iverilog (from Debian's
+packages), pytest, numpy, scipy and klayout where they are missing, and stop when `$FLOW_HOME` is
+not there. `make datasheet` installs matplotlib.
 
 | command | what it does |
 |---|---|
@@ -143,6 +154,9 @@ and klayout where they are missing.
 | `make test` | the measurement tests alone |
 | `make crossings` | the block benches at the crossings outside the sign-off corners, not run by CI |
 | `make plot` | the picture of the drawn int1 in `doc/` |
+| `make sweep` | the model's SNDR against input level at both OSRs, with the ideal loop or with `PARAMS=` a parameter file that the model bench wrote; not run by CI |
+| `make records` | the transistor records behind the datasheet's plots (overload and recovery at tt, the settling step at ss, 1.62 V, 125 C) and the model's parameters at ff_hot; not run by CI |
+| `make datasheet` | the datasheet's plots, from the last `signoff run` (`RUN=`) and `make records` |
 
 `.ci/run` calls `make check`.
 
@@ -158,26 +172,79 @@ ngspice's analysis time of one run in the last `.ci/run`, eight runs in parallel
 
 | bench | circuit and stimulus | figures | core time a run |
 |---|---|---|---|
-| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` | error, value, code | 500 to 638 s (1.2 to 1.6 s a cycle) |
-| `offset` | int1, clkgen, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 21 to 39 s |
-| `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, step_gain | 67 to 83 s |
-| `settling` in `signoff/int1.toml` | the same step on int1 alone, phases and bias current from the bench | t_settle_ns, step_gain | 56 to 75 s |
-| `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 229 s |
-| `stability` | each schematic OTA in each phase's network, Middlebrook double injection | pm_int1_deg, pm_int2_deg, pm_cm_deg | 4 to 11 s |
-| `startup` | whole modulator, supply and IBIAS ramp over 10 us, no reset | cm_error_mv | 138 to 190 s |
-| `reset` | whole modulator, full-scale input, first phase 2 after RST | cm_error_mv | 17 to 30 s |
-| `comp` | comparator with phase 1 from the bench, trip points by bisection | offset, hysteresis, decision time, power | 6 to 10 s |
-| `switches` | every switch kind with its load, gear at 0.02 ns steps | resistances, stress | 87 to 89 s |
-| `clkgen`, `ota` | one block with its load | the block budgets | 3 to 5 s |
+| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` | error, value, code | 875 to 985 s (2.2 to 2.5 s a cycle) |
+| `offset` | int1, clkgen, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 24 to 52 s |
+| `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, tau_ns, slew_v_per_us, step_gain | 94 to 110 s |
+| `settling` in `signoff/int1.toml` | the same step on int1 alone, phases and bias current from the bench | t_settle_ns, step_gain | about 60 to 80 s |
+| `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 330 s |
+| `stability` | each schematic OTA in each phase's network, Middlebrook double injection | pm_int1_deg, pm_int2_deg, pm_cm_deg | seconds |
+| `startup` | whole modulator, supply and IBIAS ramp over 10 us, no reset | cm_error_mv | 190 to 205 s |
+| `reset` | whole modulator, full-scale input, first phase 2 after RST | cm_error_mv | 25 to 35 s |
+| `comp` | comparator with phase 1 from the bench, trip points by bisection | offset, hysteresis, decision time, power | seconds |
+| `switches` | every switch kind with its load, gear at 0.02 ns steps | resistances, stress | about 90 s |
+| `clkgen`, `ota` | one block with its load | the block budgets | seconds |
+| `noise` | Cs1 and Cs2 sampling through their switches, int1's OTA closed around its phase-2 capacitors, `.noise` integrated from 1 kHz | sampled and summing-node noise, estimates | seconds |
+| `model` (command) | `clkgen`, `ota`, `settling`, `offset`, `comp` and `noise` at the corner, capacitor ratios from the netlists, then the model | every parameter, sndr_osr256_db, sndr_osr64_db | 2 to 3 min |
+| `agreement` (command) | `clkgen`, `ota`, `settling` and `comp`, then the `density` deck at `SIGNOFF_VIN` and the model from the same reset | density_diff and both densities | 11 to 15 min |
+| `sinc3`, `sinc3_reset` (commands) | Icarus testbenches against the reference decimator | failures, words_checked, unknown_bits | 3 s |
+| `sinc3_flow` (command) | `flow/run.py`: the stock ORFS flow on sky130hd, then timing at both corners | violations, slacks | 185 s on 2 cores |
+| `overload` (`records/papmod.toml`) | whole modulator, 1.1 times full scale for 100 cycles, then 0.4 V for 300 | recovery_cycles, peaks | about 15 min, not in CI |
 
-The last `.ci/run` took 20 min 37 s on 8 cores and 156 core-minutes (`time`, user), of which
-the ngspice runs account for 154: 78 for the eight 400-cycle runs, 40 for the 93 offset runs, 14
-for the twelve settling runs, 8 for startup and 4 for power. That meets the 30-minute aim but not
-the 120 core-minutes that leave room for the model's agreement runs. The same runs vary with the
-machine: an earlier `.ci/run` the same day, with the same netlists and bench contents, took
-31 min 12 s and 230 core-minutes (density 719 to 924 s a run, power 396 s). The plan budgets 1 s
-of one core a modulator cycle at ss_cold; the 400-cycle runs took 1.2 to 2.3 s in the two runs.
-Both stand in `signoff/pending`.
+The last `.ci/run`, on commit 8a6df4d, took 61 min 24 s on 8 cores and 432 core-minutes
+(`time`, user), against the 30-minute aim and the plan's 250 core-minutes for the complete
+specification. Most of it is the 23 runs of 400 cycles on the extracted int1: 125 core-minutes
+for the eight `density` runs and 170 for the fifteen `agreement` runs with their block benches.
+The offset runs took 58 core-minutes and the rest about 80. The 400-cycle runs took 1.6 to 2.5 s
+of one core a cycle under the full load of eight runs, against the plan's 1 s, and none of the
+solver settings that would halve it held the integrator states (Design failures, CI time). The
+overrun stands in `signoff/pending`. That run failed one fault check, which was then mended
+(Design failures, Model fault voided at ss_cold); the figures above are from it, and the runs that
+the mend touches are deterministic.
+
+## Model
+
+`model/` holds the loop as its difference equations, with what the transistors add to each
+integrator: the measured step gain, a leak from the OTA's gain (second order in 1/A for the
+auto-zeroed first integrator, first order for the second), incomplete settling after a slew, an
+input offset and white noise per sample, and a comparator offset and hysteresis. The `model`
+bench (`papmod/loopbench.py`) runs the block benches at signoff's corner through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, reads the capacitor ratios from the netlists, prints
+every parameter and both SNDR figures, and writes the parameters to `parameters.json` in its run
+folder. SNDR takes a coherent tone, a Hann window and 2^18 samples at OSR 256 (2^16 at OSR 64)
+after 1024 decisions from reset, with a fixed noise seed.
+
+| parameter | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| int1 step gain | `settling` | 0.2534 | 0.2525 | 0.2544 |
+| OTA gain, both integrators | `ota` | 67.6 dB | 67.0 dB | 65.8 dB |
+| int1 tail time constant | `settling` | 11.9 ns | 12.1 ns | 11.6 ns |
+| int1 slew rate that gives the measured settling | `settling` | 3.42 V/us | 2.83 V/us | 4.05 V/us |
+| phase length | `clkgen` | 235.7 ns | 232.4 ns | 236.8 ns |
+| int1 input offset | `offset` | 0.028 mV | 0.024 mV | 0.029 mV |
+| int1 noise per sample, input-referred (estimate) | `noise` | 139 uV | 116 uV | 168 uV |
+| int2 noise per sample (estimate) | `noise` | 175 uV | 147 uV | 214 uV |
+| comparator offset, hysteresis | `comp` | 0, 0.05 mV | 0, 0.05 mV | 0, 0.05 mV |
+| Cs2/Ci2, Cd2/Ci2 | `blocks/int2.spice` | 0.5, 0.25 | | |
+
+The noise figures are estimates from `.noise`, because ngspice's transient has no device noise.
+The second integrator's OTA is the first one's design at half its current, and the model gives it
+the first one's gain. The comparator's offset of the nominal schematic is zero, so the model's
+comparator offset is that of a symmetric circuit. `make sweep` on the ff_hot parameters gave a
+peak of 89.0 dB at -5 dBFS and 0 dB at about -95 dBFS at OSR 256, and 69.7 dB at -5 dBFS at OSR
+64; at 0 dBFS the loop overloads (54 and 36 dB).
+
+## Decimator
+
+`rtl/sinc3.sv` captures BIT on CLK fall, integrates it as +1 or -1 in three 26-bit modular
+integrators, and runs three combs at the word rate. The word is scaled by 1/2 (OSR 256) or 32
+(OSR 64), saturated to 24 bits and registered at the CLK rise that takes its last bit, with DRDY
+high for the next CLK period. After reset, or a change of OSR_SEL, the count restarts and three
+words are held back. The testbench (`decimator/bench.py`, `rtl/sinc3_tb.sv`) compares every word
+and its cycle with a reference decimator in unbounded Python integers, on bitstreams of the model
+at both OSRs, runs of all ones and all zeros across OSR_SEL changes, random streams and resets in
+mid-word. The reset test drives every input unknown until reset and counts unknown output bits.
+`flow/run.py` takes the design through the stock OpenROAD flow on sky130hd with CORNERS = slow
+fast and a 5% derate, 216 x 216 um at 34% utilisation.
 
 ## Layout
 
@@ -205,20 +272,27 @@ the lower channel under a ground track.
 | `layout/` | the layout scripts of int1 and its parts, and the picture renderer |
 | `papmod/measure/` | the scripts that turn simulator output into figures |
 | `papmod/reduce.py` | merges the fingers of each transistor in the extracted netlist |
+| `papmod/loopbench.py` | the `model` and `agreement` benches: block benches at the corner, then the model |
+| `model/` | the loop model, its SNDR and the amplitude sweep |
+| `rtl/` | the sinc3 decimator and its two Icarus testbenches |
+| `decimator/` | the reference decimator, the test vectors and the commands of the two Icarus benches |
+| `flow/` | the ORFS configuration, constraints and flow script of the decimator |
+| `records/` | the configuration of the transistor records behind the datasheet, outside CI |
 | `signoff/` | the locked limits, the configurations of the modulator and of the drawn int1, and the pending list |
 | `crossings/` | the crossings configuration and the writer of its table |
-| `tests/` | known-answer tests of the measurements and of the netlist merge; planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossings and the layout picture |
+| `tests/` | known-answer tests of the measurements, the netlist merge, the model, the loop benches, the reference decimator and the flow's reports; planted faults in `tests/faults/` |
+| `doc/` | datasheet with its plots and their script (`plots.py`), design review, design failures, crossings |
 
 ## Status
 
 `signoff run signoff/int1.toml` ends `SIGNOFF PASS` and `signoff run signoff/papmod.toml` ends
-`SIGNOFF OPEN`. The modulator converts on transistors at every corner with its first integrator
-extracted, and every transistor row of the specification is met. What is not built or not met is
-listed in `signoff/pending` with its reason: the model with its SNDR and agreement rows, the
-decimator with its bench, reset test and flow, two of the four planted faults, the datasheet, the
-int1 OTA's power and the bsw voltage stress at ff_hot (each with three recorded attempts), and the
-CPU time. The planted clock-generator fault is caught by the gap row and the layout fault by
-int1's LVS.
+`SIGNOFF OPEN`. Every part of the specification is built: the modulator converts on transistors at
+every corner with its first integrator extracted, the model meets both SNDR rows and agrees with
+the transistors within one decision of 400, and the decimator passes its bench, reset test and
+flow. The four planted faults are caught: the clock generator's by the gap row, the layout's by
+int1's LVS, Cs1 of eight units by the OSR-256 SNDR row, and the comb slip by the decimator bench.
+What is not met is listed in `signoff/pending` with its reason: the int1 OTA's power and the bsw
+voltage stress at ff_hot, each with three recorded attempts, and the CPU time of the 400-cycle
+runs and of CI.
 
 The design review and the design failures met on the way are in `doc/`.
