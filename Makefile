@@ -62,7 +62,7 @@ plot: layout
 # file (JSON) from a model run, else the ideal loop is swept
 PARAMS ?=
 sweep: setup
-	$(PYTHON) -m model.sweep $(PARAMS) --out build/model/sweep.csv
+	$(PYTHON) -m model.sweep $(PARAMS) --out build/records/sweep.csv
 
 # transistor and model records behind the datasheet's plots, outside CI: overload and recovery at
 # tt, the settling step at ss, 1.62 V, 125 C, and the model's parameters at ff_hot
@@ -72,7 +72,7 @@ records: setup extract
 	signoff sim records/papmod.toml settling --corner ss_cold --at temp=125 -j 1 --out build/records/settling
 	signoff sim records/papmod.toml model --corner ff_hot -j 1 --out build/records/model
 
-# the datasheet's plots from the last signoff run (RUN) and make records
+# the datasheet's plots from the last signoff run (RUN), make records and make sweep
 RUN ?= build/signoff/papmod
 datasheet:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib

@@ -284,6 +284,13 @@ bsw devices (2.025 V at ff_hot against 2.0 V) are block budgets that are not met
 failures record three attempts on each. Every other block budget is met, and the README lists
 them with their figures.
 
+Dynamic range
+-------------
+
+With the block parameters of ff_hot the model's SNDR peaks at 89.0 dB at -5 dBFS at OSR 256 and
+69.7 dB at OSR 64, and falls to 0 dB near -95 dBFS and -80 dBFS. At 0 dBFS the loop overloads,
+and the SNDR falls to 54 and 36 dB. The sweep runs in 5 dB steps and is not part of CI.
+
 Beyond full scale
 -----------------
 
@@ -352,6 +359,12 @@ the PNG files in ``doc/`` are its output.
 
    Output spectrum of the model at both OSRs, -6 dBFS, with the parameters that the block
    benches gave at ff_hot (``make records``). The dashed line is the band edge.
+
+.. figure:: dynamic_range.png
+
+   SNDR of the model against input level at both OSRs, with the ff_hot parameters
+   (``make sweep PARAMS=build/records/model/spec/model/ff_hot/parameters.json``). The lines mark
+   84 and 66 dB.
 
 .. figure:: transfer.png
 

@@ -70,6 +70,24 @@ def spectrum(records, out):
     save(figure, out / "spectrum.png", f"model, parameters of {path.parent.name} from make records")
 
 
+def dynamic_range(records, out):
+    path = records / "sweep.csv"
+    if not path.is_file():
+        raise SystemExit(f"plots: {path} is missing, run make sweep")
+    table = np.genfromtxt(path, delimiter=",", names=True)
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    axis.plot(table["level_dbfs"], table["sndr_osr256_db"], "o-", markersize=3, label="OSR 256, 1 kHz")
+    axis.plot(table["level_dbfs"], table["sndr_osr64_db"], "s-", markersize=3, label="OSR 64, 4 kHz")
+    axis.axhline(84, color="0.5", linestyle="--", linewidth=0.8)
+    axis.axhline(66, color="0.5", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR (dB)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    save(figure, out / "dynamic_range.png", "model, make sweep on the ff_hot parameters of make records")
+
+
 def transfer(run, out):
     runs = sorted((run / "spec" / "agreement").glob("*/command.log"))
     if not runs:
@@ -169,6 +187,7 @@ def main(arguments):
         return 2
     run, records, out = (Path(argument) for argument in arguments)
     spectrum(records, out)
+    dynamic_range(records, out)
     settling_step(records, out)
     overload_record(records, out)
     transfer(run, out)

@@ -156,7 +156,7 @@ not there. `make datasheet` installs matplotlib.
 | `make plot` | the picture of the drawn int1 in `doc/` |
 | `make sweep` | the model's SNDR against input level at both OSRs, with the ideal loop or with `PARAMS=` a parameter file that the model bench wrote; not run by CI |
 | `make records` | the transistor records behind the datasheet's plots (overload and recovery at tt, the settling step at ss, 1.62 V, 125 C) and the model's parameters at ff_hot; not run by CI |
-| `make datasheet` | the datasheet's plots, from the last `signoff run` (`RUN=`) and `make records` |
+| `make datasheet` | the datasheet's plots, from the last `signoff run` (`RUN=`), `make records` and `make sweep` |
 
 `.ci/run` calls `make check`.
 
@@ -229,9 +229,11 @@ after 1024 decisions from reset, with a fixed noise seed.
 The noise figures are estimates from `.noise`, because ngspice's transient has no device noise.
 The second integrator's OTA is the first one's design at half its current, and the model gives it
 the first one's gain. The comparator's offset of the nominal schematic is zero, so the model's
-comparator offset is that of a symmetric circuit. `make sweep` on the ff_hot parameters gave a
-peak of 89.0 dB at -5 dBFS and 0 dB at about -95 dBFS at OSR 256, and 69.7 dB at -5 dBFS at OSR
-64; at 0 dBFS the loop overloads (54 and 36 dB).
+comparator offset is that of a symmetric circuit. `make sweep
+PARAMS=build/records/model/spec/model/ff_hot/parameters.json`, after `make records`, gave a peak of
+89.0 dB at -5 dBFS and 0 dB at about -95 dBFS at OSR 256, and 69.7 dB at -5 dBFS and 0 dB near
+-80 dBFS at OSR 64. At 0 dBFS the loop overloads and the sweep reads 54 and 36 dB, which the
+datasheet shows.
 
 ## Decimator
 
