@@ -138,145 +138,125 @@ decimator's slacks are the worse of the flow's slow and fast libraries.
      - ss_cold
      - ff_hot
      - Source
-
    * - Input-referred offset, mean -/+ 3 sigma of 30 mismatch samples
      - within ±0.5 mV
      - -0.132, +0.160 mV
      - -0.105, +0.128 mV
      - -0.119, +0.168 mV
      - extracted int1
-
    * - Offset, stretch
      - within ±0.2 mV
      - met
      - met
      - met
      - extracted int1
-
    * - Bit density error at +0.4 V, 400 cycles from reset
      - at most 0.01
      - 0
      - 0
      - 0
      - transistors, int1 extracted
-
    * - Bit density error at -0.6, -0.3, 0.05, 0.3, 0.6 V
      - at most 0.01
      - 0.0025, 0.0025, 0.00125, 0, 0
-     - 
-     - 
+     -
+     -
      - transistors, int1 extracted
-
    * - First integrator settling to 0.1% at -40 C and 125 C
      - at most 200 ns
      - 158.5, 166.2 ns
      - 184.5, 192.9 ns
      - 137.3, 144.2 ns
      - extracted int1
-
    * - Step gain of the first integrator at -40 C and 125 C (Cs1/Ci1)
      - 0.245 to 0.255
      - 0.2534, 0.2535
      - 0.2525, 0.2527
      - 0.2542, 0.2544
      - extracted int1
-
    * - SNDR at OSR 256, -6 dBFS, 1 kHz
      - at least 84 dB
      - 89.7 dB
      - 90.9 dB
      - 88.1 dB
      - model
-
    * - SNDR at OSR 256, stretch
      - at least 90 dB
      - missed
      - met
      - missed
      - model
-
    * - SNDR at OSR 64, -6 dBFS, 4 kHz
      - at least 66 dB
      - 69.5 dB
      - 69.9 dB
      - 68.9 dB
      - model
-
    * - Model against transistors, density at five DC inputs (largest)
      - at most 0.008
      - 0
      - 0
      - 0.0025
      - model and transistors
-
    * - Power of the analog core, clock generator and bias at -6 dBFS
      - at most 1.3 mW
      - 0.538 mW
-     - 
-     - 
+     -
+     -
      - transistors, int1 extracted
-
    * - Phase margin, int1 OTA loop
      - at least 60 deg
      - 86.1
      - 86.8
      - 85.3
      - schematic OTA
-
    * - Phase margin, int2 OTA loop
      - at least 60 deg
      - 70.9
      - 69.8
      - 70.0
      - schematic OTA
-
    * - Phase margin, common-mode loops
      - at least 45 deg
      - 69.2
      - 69.4
      - 68.9
      - schematic OTA
-
    * - Output common-mode error 50 us after the supply ramp
      - at most 20 mV
      - 2.3 mV
      - 2.6 mV
      - 7.3 mV
      - transistors, int1 extracted
-
    * - Decimator words differing from the reference
      - 0
      - 0
-     - 
-     - 
+     -
+     -
      - RTL in Icarus
-
    * - Decimator words compared
      - at least 500
      - 734
-     - 
-     - 
+     -
+     -
      - RTL in Icarus
-
    * - Unknown output bits after reset
      - 0
      - 0
-     - 
-     - 
+     -
+     -
      - RTL in Icarus
-
    * - Routing and antenna violations
      - 0
      - 0
-     - 
-     - 
+     -
+     -
      - OpenROAD flow
-
    * - Worst setup and hold slack, slow and fast, 5% derate
      - at least 0 ns
      - 193.43, 0.256 ns
-     - 
-     - 
+     -
+     -
      - OpenROAD flow
 
 The int1 OTA's own power (0.316 mW at ff_hot against the 0.30 mW budget) and the voltage across
@@ -398,8 +378,8 @@ These stay open in ``signoff/pending``:
 - the int1 OTA's power at ff_hot, 0.316 mW against 0.30 mW;
 - the voltage across bsw devices at ff_hot, 2.025 V against 2.0 V, and 2.076 V at the 1.98 V,
   -40 C crossings;
-- the CPU time: the 400-cycle runs take 1.6 to 2.5 s of one core a cycle against 1 s, and the
-  whole of CI takes about an hour on 8 cores against 30 minutes.
+- the CPU time: the 400-cycle runs take 1.3 to 2.0 s of one core a cycle against 1 s, and the
+  whole of CI takes 55 minutes on 8 cores against 30 minutes.
 
 The comparator's arm node was seen to lose its level at the first clock edge after reset in one
 run at the loose tolerance of the 400-cycle benches, which moves the first decision by one. It

@@ -6,7 +6,8 @@ Each finding below gives the failing case, its severity, the fix taken into the 
 test or run that covers it. Rows R1 to R10 are the first review. Row S1 is a case from a second
 review of the plan, checked against the circuits as built. Rows B1 to B3 are faults of the same
 kind found while the first circuits were simulated, kept here because they changed the plan. Rows
-C1 to C9 are the review of the work on corners, mismatch and the drawn first integrator.
+C1 to C9 are the review of the work on corners, mismatch and the drawn first integrator. Rows D1 to
+D3 are faults found while the model and the decimator were built.
 
 The state column reads *covered* when the named bench runs in CI at every corner and holds its
 row, and *pending* when the figure is measured but listed in ``signoff/pending`` with its reason.
@@ -113,8 +114,9 @@ loads set from that extraction.
      - A maximum transient step of 10 ns with breakpoints at the clock edges and ``trtol=20`` in
        the 400-cycle benches, a short offset record, and int1's extraction simulated with its
        fingers merged (row C5).
-     - README, bench table: with int1 extracted the 400-cycle runs take 1.2 to 2.3 s of one core
-       a cycle, and the whole ``.ci/run`` 156 to 230 core-minutes and 21 to 31 minutes on 8 cores.
+     - README, bench table: with int1 extracted and the model's fifteen agreement runs in, the
+       400-cycle runs take 1.3 to 2.0 s of one core a cycle, and the whole ``.ci/run`` 402
+       core-minutes and 55 min 31 s on 8 cores.
      - pending, over the 1 s budget
    * - S1
      - The offset bench sets REFP = REFN = VCM = 0.9 V. At ss_cold the plain reference gates
@@ -187,12 +189,14 @@ loads set from that extraction.
    * - C5
      - The cost of ``make check`` leaves no room for the model's agreement runs.
      - serious for the aim
-     - A shorter offset record (3 settling and 12 drift cycles, ``trtol=20``), 10 ns steps in the
-       400-cycle benches, the comparator clocked from the bench, and int1's extraction simulated
-       with each transistor's fingers merged. Each change was held to 2 mV of integrator state
-       over 12 cycles, or to the offset within 11 uV.
-     - README, bench table with each bench's core time and the total of ``make check``.
-     - pending, over the 120 core-minute aim
+     - A shorter offset record (3 settling and 8 drift cycles at the default tolerance), 10 ns
+       steps in the 400-cycle benches, the comparator clocked from the bench, and int1's
+       extraction simulated with each transistor's fingers merged. Each change was held to 2 mV
+       of integrator state over 12 cycles, or to the offset within 13 uV. The agreement bench
+       reruns only clkgen, ota, settling and comp.
+     - README, bench table with each bench's core time and the total of ``make check``: 402
+       core-minutes with the agreement runs in, against 250.
+     - pending
    * - C6
      - The settling figure drew its band around the end of phase 2, so a response still moving
        passes.
@@ -222,4 +226,32 @@ loads set from that extraction.
      - minor
      - ``signoff/int1.limits.toml`` is copied from the lock and included by ``signoff/int1.toml``.
      - ``signoff run signoff/int1.toml``: DRC, LVS, ``settling_alone`` and the layout fault.
+     - covered
+   * - D1
+     - In one 400-cycle run at the benches' loose tolerance the comparator's arm node fell at the
+       clock edge of the release cycle, so Y left reset as 1 and the first integration used the
+       other reference. A model started from the preset then differs in its first decisions.
+     - minor
+     - The agreement bench reads Y in the first phase 2 after release from each transistor run
+       and starts the model from it. The comparator is unchanged, since the event was not seen
+       at 2 ns steps.
+     - ``agreement`` prints ``release_decision``: +1 in one run of the last ``.ci/run`` and -1
+       in the others. The arm node's margin at every corner at fine steps was not checked.
+     - covered for the agreement
+   * - D2
+     - The settling step kicks the output the wrong way through Ci1 before it slews back, so a
+       slew rate read from where the output first leaves reads 578 V/us and the model sees no
+       slewing.
+     - minor
+     - The slope is read where the output last passes 10% and 50% of the step, and the model
+       takes the slew rate that gives the measured 0.1% settling time with the measured tail.
+     - Known-answer test of a kicked step; ``model`` prints ``int1_slew_v_per_us``.
+     - covered
+   * - D3
+     - With Cs1 of eight units the step at ss_cold is too slow for the settling bench's 1.2 us
+       phase, the reading is refused, and the fault's row has no value at that corner, so the
+       fault is not caught.
+     - serious for the fault
+     - The loop bench runs a refused step again with a 6 us phase.
+     - The Cs1 fault in CI; with the patch at ss_cold the model gave 54.0 dB.
      - covered

@@ -172,34 +172,37 @@ ngspice's analysis time of one run in the last `.ci/run`, eight runs in parallel
 
 | bench | circuit and stimulus | figures | core time a run |
 |---|---|---|---|
-| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` | error, value, code | 875 to 985 s (2.2 to 2.5 s a cycle) |
-| `offset` | int1, clkgen, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 24 to 52 s |
-| `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, tau_ns, slew_v_per_us, step_gain | 94 to 110 s |
+| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` | error, value, code | 697 to 813 s (1.7 to 2.0 s a cycle) |
+| `offset` | int1, clkgen, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 21 to 41 s |
+| `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, tau_ns, slew_v_per_us, step_gain | 77 to 101 s |
 | `settling` in `signoff/int1.toml` | the same step on int1 alone, phases and bias current from the bench | t_settle_ns, step_gain | about 60 to 80 s |
-| `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 330 s |
+| `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 260 s |
 | `stability` | each schematic OTA in each phase's network, Middlebrook double injection | pm_int1_deg, pm_int2_deg, pm_cm_deg | seconds |
-| `startup` | whole modulator, supply and IBIAS ramp over 10 us, no reset | cm_error_mv | 190 to 205 s |
-| `reset` | whole modulator, full-scale input, first phase 2 after RST | cm_error_mv | 25 to 35 s |
+| `startup` | whole modulator, supply and IBIAS ramp over 10 us, no reset | cm_error_mv | 153 to 225 s |
+| `reset` | whole modulator, full-scale input, first phase 2 after RST | cm_error_mv | 22 to 23 s |
 | `comp` | comparator with phase 1 from the bench, trip points by bisection | offset, hysteresis, decision time, power | seconds |
 | `switches` | every switch kind with its load, gear at 0.02 ns steps | resistances, stress | about 90 s |
 | `clkgen`, `ota` | one block with its load | the block budgets | seconds |
 | `noise` | Cs1 and Cs2 sampling through their switches, int1's OTA closed around its phase-2 capacitors, `.noise` integrated from 1 kHz | sampled and summing-node noise, estimates | seconds |
 | `model` (command) | `clkgen`, `ota`, `settling`, `offset`, `comp` and `noise` at the corner, capacitor ratios from the netlists, then the model | every parameter, sndr_osr256_db, sndr_osr64_db | 2 to 3 min |
-| `agreement` (command) | `clkgen`, `ota`, `settling` and `comp`, then the `density` deck at `SIGNOFF_VIN` and the model from the same reset | density_diff and both densities | 11 to 15 min |
+| `agreement` (command) | `clkgen`, `ota`, `settling` and `comp`, then the `density` deck at `SIGNOFF_VIN` and the model from the same reset | density_diff and both densities | 10 to 15 min |
 | `sinc3`, `sinc3_reset` (commands) | Icarus testbenches against the reference decimator | failures, words_checked, unknown_bits | 3 s |
-| `sinc3_flow` (command) | `flow/run.py`: the stock ORFS flow on sky130hd, then timing at both corners | violations, slacks | 185 s on 2 cores |
+| `sinc3_flow` (command) | `flow/run.py`: the stock ORFS flow on sky130hd, then timing at both corners | violations, slacks | 152 s on 2 cores |
 | `overload` (`records/papmod.toml`) | whole modulator, 1.1 times full scale for 100 cycles, then 0.4 V for 300 | recovery_cycles, peaks | about 15 min, not in CI |
 
-The last `.ci/run`, on commit 8a6df4d, took 61 min 24 s on 8 cores and 432 core-minutes
-(`time`, user), against the 30-minute aim and the plan's 250 core-minutes for the complete
-specification. Most of it is the 23 runs of 400 cycles on the extracted int1: 125 core-minutes
-for the eight `density` runs and 170 for the fifteen `agreement` runs with their block benches.
-The offset runs took 58 core-minutes and the rest about 80. The 400-cycle runs took 1.6 to 2.5 s
-of one core a cycle under the full load of eight runs, against the plan's 1 s, and none of the
-solver settings that would halve it held the integrator states (Design failures, CI time). The
-overrun stands in `signoff/pending`. That run failed one fault check, which was then mended
-(Design failures, Model fault voided at ss_cold); the figures above are from it, and the runs that
-the mend touches are deterministic.
+The last `.ci/run`, on commit 5a5d225, took 55 min 31 s on 8 cores and 402 core-minutes
+(`time`, user and system), against the 30-minute aim and the plan's 250 core-minutes for the
+complete specification. Most of it is the 23 runs of 400 cycles on the extracted int1: 102
+core-minutes for the eight `density` runs and 164 for the fifteen `agreement` transistor runs,
+whose block benches add about 25 more. The offset runs took 45 core-minutes and the rest about 65.
+The 400-cycle runs took 1.3 to 2.0 s of one core a cycle with eight runs at a time, against the
+plan's 1 s, and none of the solver settings that would halve it held the integrator states
+(Design failures, CI time). Benches share no results, so the agreement runs at tt repeat the
+transistor runs of the `transfer` row. The overrun stands in `signoff/pending`. The run before it
+(commit 8a6df4d, 61 min 24 s, 432 core-minutes) failed the Cs1 fault check, which was then mended
+(Design failures, Model fault voided at ss_cold); both runs gave identical figures for every row.
+After the last run only the datasheet's dynamic-range plot, the output folder of `make sweep` and
+the documents changed.
 
 ## Model
 
