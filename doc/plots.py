@@ -14,22 +14,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.loop import Loop, simulate
 from model.spectrum import FS, WARMUP, coherent_tone
+from papmod.loopbench import figures
 from papmod.measure import density, overload, settling
 from papmod.measure.table import read_table
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
-PERIOD = 1 / FS
+# decisions in the running density of the overload plot
+WINDOW = 32
 
 
 def printed(path):
     if not path.is_file():
         raise SystemExit(f"plots: {path} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return figures(path.read_text())
 
 
 def one(pattern, folder):
@@ -166,7 +162,7 @@ def overload_record(records, out):
     bits = np.array(density.decisions(table))
     over = int(table["over"][0])
     figures = overload.measure(table)
-    window = overload.WINDOW
+    window = WINDOW
     running = np.convolve(bits, np.ones(window) / window, mode="valid")
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(np.arange(window, len(bits) + 1), running, linewidth=0.8)

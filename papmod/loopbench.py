@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model.loop import Loop, ParameterError, density, simulate
-from model.spectrum import sndr_osr64_db, sndr_osr256_db
+from model.spectrum import FS, sndr_osr64_db, sndr_osr256_db
 
 from .measure import density as density_measure
 from .measure import drift, settling
@@ -180,16 +180,15 @@ def noise_estimates(folder):
 def release_decision(table):
     """Decision that the DAC applies in the first phase 2 after RST falls, read from BIT (BIT = Y)."""
     time, vdd = table["time"], table["vdd"][0]
-    period = 1 / 2.048e6
-    level = sample(time, table["bit"], reset_release(table) + 0.7 * period)
+    level = sample(time, table["bit"], reset_release(table) + 0.7 / FS)
     if 0.3 * vdd < level < 0.7 * vdd:
         raise MeasureError(f"BIT at {level:.3f} V in the first phase 2 after reset")
     return 1 if level > vdd / 2 else -1
 
 
-def show(values, note=""):
+def show(values):
     for name, value in values.items():
-        print(f"{name} = {value:.6g}{note}")
+        print(f"{name} = {value:.6g}")
 
 
 def model_bench(folder):
@@ -223,10 +222,11 @@ def agreement_bench(folder, vin, cycles=400):
     table = read_table(run / "density.dat", density_measure.COLUMNS)
     transistor_bits = density_measure.decisions(table)
     preset = release_decision(table)
-    model_bits = [int(bit > 0) for bit in simulate(loop, np.full(cycles, vin), noise=False, preset=preset)]
+    model_decisions = simulate(loop, np.full(cycles, vin), noise=False, preset=preset)
+    model_bits = [int(decision > 0) for decision in model_decisions]
 
     transistors = sum(transistor_bits) / cycles
-    model = density(np.array([1 if bit else -1 for bit in model_bits]))
+    model = density(model_decisions)
     first = next((index for index, (a, b) in enumerate(zip(transistor_bits, model_bits)) if a != b), cycles)
     show(parameters)
     show({"release_decision": preset, "first_different_bit": first, "density_transistors": transistors,

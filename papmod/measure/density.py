@@ -3,19 +3,26 @@ from .table import MeasureError, crossings, read_table, reset_release, sample
 COLUMNS = ["time", "clk", "rst", "bit", "vin", "vref", "vdd", "cycles"]
 
 
+def decision_times(table):
+    """CLK rise of each decision after reset, where the latch fires, and the CLK fall that reads it."""
+    time, threshold = table["time"], table["vdd"][0] / 2
+    release = reset_release(table)
+    rises = [t for t in crossings(time, table["clk"], threshold, rising=True) if t > release]
+    falls = crossings(time, table["clk"], threshold, rising=False)
+    times = []
+    for rise in rises:
+        later = [t for t in falls if t > rise]
+        if later:
+            times.append((rise, later[0]))
+    return times
+
+
 def decisions(table):
     """Bits read at each CLK fall, from the first decision after reset."""
     time, vdd = table["time"], table["vdd"][0]
     threshold = vdd / 2
-    release = reset_release(table)
-    rises = [t for t in crossings(time, table["clk"], threshold, rising=True) if t > release]
-    falls = crossings(time, table["clk"], threshold, rising=False)
     cycles = int(table["cycles"][0])
-    reads = []
-    for rise in rises:
-        later = [t for t in falls if t > rise]
-        if later:
-            reads.append(later[0])
+    reads = [read for _, read in decision_times(table)]
     if len(reads) < cycles:
         raise MeasureError(f"{len(reads)} decisions recorded, {cycles} wanted")
     bits = []

@@ -1,9 +1,7 @@
 from . import density
-from .table import MeasureError, crossings, read_table, reset_release, sample
+from .table import MeasureError, read_table, sample
 
 COLUMNS = ["time", "clk", "rst", "bit", "v1", "v2", "vin", "vover", "vref", "vdd", "over", "cycles"]
-# window of the plotted running density
-WINDOW = 32
 
 
 def recovery(bits, held):
@@ -19,12 +17,11 @@ def recovery(bits, held):
 def measure(table):
     bits = density.decisions(table)
     over = int(table["over"][0])
-    vref = table["vref"][0]
     if not 0 < over < len(bits):
         raise MeasureError(f"{over} overload cycles in a record of {len(bits)}")
-    time, threshold = table["time"], table["vdd"][0] / 2
-    rises = [t for t in crossings(time, table["clk"], threshold, rising=True) if t > reset_release(table)]
-    states = [(abs(sample(time, table["v1"], t)), abs(sample(time, table["v2"], t))) for t in rises[:over]]
+    time = table["time"]
+    rises = [rise for rise, _ in density.decision_times(table)[:over]]
+    states = [(abs(sample(time, table["v1"], t)), abs(sample(time, table["v2"], t))) for t in rises]
     return {
         "overload_density": sum(bits[:over]) / over,
         "overload_v1_peak": max(state[0] for state in states),
