@@ -378,8 +378,8 @@ These stay open in ``signoff/pending``:
 - the int1 OTA's power at ff_hot, 0.316 mW against 0.30 mW;
 - the voltage across bsw devices at ff_hot, 2.025 V against 2.0 V, and 2.076 V at the 1.98 V,
   -40 C crossings;
-- the CPU time: the 400-cycle runs take 1.3 to 2.0 s of one core a cycle against 1 s, and the
-  whole of CI takes 55 minutes on 8 cores against 30 minutes.
+- the CPU time: the 400-cycle runs take 1.4 to 1.9 s of one core a cycle against 1 s, and the
+  whole of CI takes 53 minutes on 8 cores against 30 minutes.
 
 The comparator's arm node was seen to lose its level at the first clock edge after reset in one
 run at the loose tolerance of the 400-cycle benches, which moves the first decision by one. It

@@ -115,8 +115,8 @@ loads set from that extraction.
        the 400-cycle benches, a short offset record, and int1's extraction simulated with its
        fingers merged (row C5).
      - README, bench table: with int1 extracted and the model's fifteen agreement runs in, the
-       400-cycle runs take 1.3 to 2.0 s of one core a cycle, and the whole ``.ci/run`` 402
-       core-minutes and 55 min 31 s on 8 cores.
+       400-cycle runs take 1.4 to 1.9 s of one core a cycle, and the whole ``.ci/run`` 387
+       core-minutes and 53 min 3 s on 8 cores.
      - pending, over the 1 s budget
    * - S1
      - The offset bench sets REFP = REFN = VCM = 0.9 V. At ss_cold the plain reference gates
@@ -194,7 +194,7 @@ loads set from that extraction.
        extraction simulated with each transistor's fingers merged. Each change was held to 2 mV
        of integrator state over 12 cycles, or to the offset within 13 uV. The agreement bench
        reruns only clkgen, ota, settling and comp.
-     - README, bench table with each bench's core time and the total of ``make check``: 402
+     - README, bench table with each bench's core time and the total of ``make check``: 387
        core-minutes with the agreement runs in, against 250.
      - pending
    * - C6

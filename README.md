@@ -190,19 +190,19 @@ ngspice's analysis time of one run in the last `.ci/run`, eight runs in parallel
 | `sinc3_flow` (command) | `flow/run.py`: the stock ORFS flow on sky130hd, then timing at both corners | violations, slacks | 152 s on 2 cores |
 | `overload` (`records/papmod.toml`) | whole modulator, 1.1 times full scale for 100 cycles, then 0.4 V for 300 | recovery_cycles, peaks | about 15 min, not in CI |
 
-The last `.ci/run`, on commit 5a5d225, took 55 min 31 s on 8 cores and 402 core-minutes
+The last `.ci/run`, on commit 897e255, took 53 min 3 s on 8 cores and 387 core-minutes
 (`time`, user and system), against the 30-minute aim and the plan's 250 core-minutes for the
-complete specification. Most of it is the 23 runs of 400 cycles on the extracted int1: 102
-core-minutes for the eight `density` runs and 164 for the fifteen `agreement` transistor runs,
-whose block benches add about 25 more. The offset runs took 45 core-minutes and the rest about 65.
-The 400-cycle runs took 1.3 to 2.0 s of one core a cycle with eight runs at a time, against the
+complete specification. Most of it is the 23 runs of 400 cycles on the extracted int1: 91
+core-minutes for the eight `density` runs and 162 for the fifteen `agreement` transistor runs,
+whose block benches add about 25 more. The offset runs took 43 core-minutes and the rest about 65.
+The 400-cycle runs took 1.4 to 1.9 s of one core a cycle with eight runs at a time, against the
 plan's 1 s, and none of the solver settings that would halve it held the integrator states
 (Design failures, CI time). Benches share no results, so the agreement runs at tt repeat the
-transistor runs of the `transfer` row. The overrun stands in `signoff/pending`. The run before it
-(commit 8a6df4d, 61 min 24 s, 432 core-minutes) failed the Cs1 fault check, which was then mended
-(Design failures, Model fault voided at ss_cold); both runs gave identical figures for every row.
-After the last run only the datasheet's dynamic-range plot, the output folder of `make sweep` and
-the documents changed.
+transistor runs of the `transfer` row. The overrun stands in `signoff/pending`. Two earlier runs
+gave identical figures for every row: commit 5a5d225 (55 min 31 s, 402 core-minutes), and commit
+8a6df4d (61 min 24 s, 432 core-minutes), which failed the Cs1 fault check before it was mended
+(Design failures, Model fault voided at ss_cold). The per-bench core times in the table above are
+from the 5a5d225 run. After the last run only the documents and the pending reasons changed.
 
 ## Model
 
