@@ -27,15 +27,27 @@ def comb(samples):
 
 
 def decimate(cycles):
-    """Words for a list of (RST, OSR_SEL, BIT) a clock cycle, each tagged with the cycle of its last bit."""
+    """Words for a list of (RST, OSR_SEL, BIT, ...) a clock cycle, each tagged with the cycle of its last bit.
+
+    A cycle runs from one CLK rise to the next. Its RST is the value sampled at its CLK fall, its
+    BIT is read at that fall, and its OSR_SEL is sampled at the rise that ends it. The modulator's
+    reset flop samples RST at each fall and sets or clears the loop just after it, and the BIT
+    read at a fall was latched at the rise before, so a cycle's bit is counted when RST was
+    sampled low at the previous cycle's fall. The bit read at the fall that releases reset is the
+    comparator's preset, and the bit read at the fall that enters reset is still a decision.
+    Fields after BIT, such as the testbench's RST timing, are ignored.
+    """
     cycles = list(cycles)
     if not cycles or not cycles[0][0]:
         raise ValueError("the stream must start in reset")
 
     words = []
     setting = None
-    for cycle, (reset, osr_sel, bit) in enumerate(cycles):
-        if reset:
+    previous_reset = 1
+    for cycle, (reset, osr_sel, bit, *_) in enumerate(cycles):
+        counted = not previous_reset
+        previous_reset = reset
+        if not counted:
             first = second = third = 0
             setting = None
             continue

@@ -3,8 +3,9 @@ import sys
 
 from .icarus import BenchError, build_folder, simulate
 
-# two edges a cycle over the 5813 cycles that the testbench runs from its first edge
-EDGES = 11626
+# the rise that first shows reset and the fall after it, then two edges for each of the 7360
+# cycles that the testbench runs
+EDGES = 14722
 
 # least words given out at each ratio
 WORDS = 10

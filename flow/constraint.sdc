@@ -19,9 +19,14 @@ set outside [at_mean_arrival CLK]
 set_input_delay {*}$outside -max 50 [get_ports BIT]
 set_input_delay {*}$outside -min 0 [get_ports BIT]
 
-# RST and OSR_SEL change 20 ns after a rising edge.
-set_input_delay {*}$outside -max 20 [get_ports {RST OSR_SEL}]
-set_input_delay {*}$outside -min 20 [get_ports {RST OSR_SEL}]
+# RST is sampled at CLK fall, as in the modulator, and may change from 5 ns after one fall to
+# 5 ns before the next.
+set_input_delay {*}$outside -clock_fall -max [expr {488.28 - 5}] [get_ports RST]
+set_input_delay {*}$outside -clock_fall -min 5 [get_ports RST]
+
+# OSR_SEL changes 20 ns after a rising edge.
+set_input_delay {*}$outside -max 20 [get_ports OSR_SEL]
+set_input_delay {*}$outside -min 20 [get_ports OSR_SEL]
 
 # DOUT and DRDY are taken at the next rising edge, with 100 ns of the period kept for the reader's logic.
 set_output_delay {*}$outside -max 100 [all_outputs]

@@ -56,6 +56,23 @@ def antenna_violations(report, log):
     return nets
 
 
+def slack(text, corner, check, line, report_name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FlowError(f"unreadable slack in the {report_name}: {line!r}") from None
+    if not math.isfinite(value) or abs(value) > SLACK_LIMIT_NS:
+        raise FlowError(f"no path was timed for {check} at the {corner} corner in the {report_name}")
+    return value
+
+
+def require_all(values, report_name):
+    missing = [f"{check} at {corner}" for corner in CORNERS for check in CHECKS
+               if (corner, check) not in values]
+    if missing:
+        raise FlowError(f"the {report_name} lacks " + ", ".join(missing))
+
+
 def slacks(report):
     values = {}
     for line in report.splitlines():
@@ -64,17 +81,26 @@ def slacks(report):
         fields = line.split()
         if len(fields) != 3 or fields[0] not in CORNERS or fields[1] not in CHECKS:
             raise FlowError(f"unexpected line in the slack report: {line!r}")
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise FlowError(f"unreadable slack in the slack report: {line!r}") from None
-        if not math.isfinite(value) or abs(value) > SLACK_LIMIT_NS:
-            raise FlowError(f"no path was timed for {fields[1]} at the {fields[0]} corner")
-        values[fields[0], fields[1]] = value
-    missing = [f"{check} at {corner}" for corner in CORNERS for check in CHECKS
-               if (corner, check) not in values]
-    if missing:
-        raise FlowError("the slack report lacks " + ", ".join(missing))
+        values[fields[0], fields[1]] = slack(fields[2], fields[0], fields[1], line, "slack report")
+    require_all(values, "slack report")
+    return values
+
+
+def reset_slacks(report):
+    """Worst slack of the paths from RST, each of which must end at a register clocked by CLK fall."""
+    values = {}
+    for line in report.splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 5 or fields[0] not in CORNERS or fields[1] not in CHECKS or fields[3] not in ("rise", "fall"):
+            raise FlowError(f"unexpected line in the RST slack report: {line!r}")
+        corner, check, pin, edge, text = fields
+        if edge != "fall":
+            raise FlowError(f"{pin} takes RST at CLK rise, and RST is sampled at CLK fall")
+        value = slack(text, corner, check, line, "RST slack report")
+        values[corner, check] = min(value, values.get((corner, check), value))
+    require_all(values, "RST slack report")
     return values
 
 
@@ -83,6 +109,7 @@ def figures(reports_dir, logs_dir):
     drc = drc_violations(read(reports_dir / "5_route_drc.rpt"), route_log)
     antenna = antenna_violations(read(reports_dir / "drt_antennas.log"), route_log)
     corner_slacks = slacks(read(reports_dir / "6_corner_slack.rpt"))
+    rst_slacks = reset_slacks(read(reports_dir / "6_reset_slack.rpt"))
 
     result = {
         "violations": drc + antenna,
@@ -93,6 +120,8 @@ def figures(reports_dir, logs_dir):
         result[f"{check}_slack_ns"] = min(corner_slacks[corner, check] for corner in CORNERS)
         for corner in CORNERS:
             result[f"{check}_slack_{corner}_ns"] = corner_slacks[corner, check]
+    for check in CHECKS:
+        result[f"reset_{check}_slack_ns"] = min(rst_slacks[corner, check] for corner in CORNERS)
     return result
 
 
@@ -132,6 +161,8 @@ def main():
     run(make, log, "the flow")
     run(make + ["run", f"RUN_SCRIPT={FLOW_DIR / 'slack.tcl'}", "RUN_LOG_NAME_STEM=6_corner_slack"],
         log, "timing of the routed design")
+    run(make + ["run", f"RUN_SCRIPT={FLOW_DIR / 'reset_slack.tcl'}", "RUN_LOG_NAME_STEM=6_reset_slack"],
+        log, "timing of RST")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic() - start
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

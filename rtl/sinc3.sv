@@ -22,6 +22,8 @@ module sinc3 (
     localparam logic signed [WIDTH-1:0] CODE_MIN = -(2 ** 23);
 
     logic                    bit_q;
+    logic                    reset_q;
+    logic                    preset_q;
     logic                    osr_q;
     logic [7:0]              count;
     logic [7:0]              last;
@@ -35,11 +37,15 @@ module sinc3 (
     logic                    restart;
     logic                    word_end;
 
-    // BIT settles within 50 ns of the rising edge and is read at the falling edge. The rising-edge
-    // logic takes bit_q half a period (244 ns) later, at the edge that also samples RST and OSR_SEL
-    // of the same cycle, so a bit and its controls stay together without a second stage.
-    always_ff @(negedge CLK)
+    // BIT and RST are sampled at CLK fall, the edge at which the modulator samples RST, so
+    // reset_q follows the modulator's internal reset. The bit read at a fall was latched at the
+    // rise before it, under reset_q of the previous fall, so preset_q marks the latch's preset.
+    // The bit read at the fall that first samples RST high is still a decision and is counted.
+    always_ff @(negedge CLK) begin
         bit_q <= BIT;
+        reset_q <= RST;
+        preset_q <= reset_q;
+    end
 
     // ratio and scale
     always_comb begin
@@ -61,7 +67,7 @@ module sinc3 (
     assign sum3 = integrator3 + sum2;
 
     // The combs take the integrators' next values, so a word is registered at the edge that takes
-    // its last bit. A later edge could already see RST or a new OSR_SEL and drop it.
+    // its last bit. A later edge could already see a reset or a new OSR_SEL and drop it.
     assign diff1 = sum3 - comb1;
     assign diff2 = diff1 - comb2;
     assign diff3 = diff2 - comb3;
@@ -71,8 +77,10 @@ module sinc3 (
                 : scaled < CODE_MIN ? CODE_MIN[23:0]
                 : scaled[23:0];
 
+    // Everything below runs at CLK rise, half a period after bit_q and preset_q are read, and
+    // samples OSR_SEL of the same cycle.
     always_ff @(posedge CLK) begin
-        if (RST) begin
+        if (preset_q) begin
             osr_q <= OSR_SEL;
             count <= '0;
             filled <= '0;

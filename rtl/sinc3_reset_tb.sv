@@ -4,6 +4,12 @@ module sinc3_reset_tb;
 
     localparam real PERIOD = 488.28125;
 
+    // RST window around the fall that samples it
+    localparam real HOLD = 5.0;
+    localparam real SETUP = 5.0;
+
+    typedef enum {EARLIEST, NOMINAL, LATEST} change_t;
+
     logic        CLK = 1'b0;
     logic        RST;
     logic        OSR_SEL;
@@ -11,6 +17,7 @@ module sinc3_reset_tb;
     logic [23:0] DOUT;
     logic        DRDY;
 
+    logic        modulator_reset;
     logic        checking = 1'b0;
     int          unknown_bits = 0;
     int          edges = 0;
@@ -21,6 +28,10 @@ module sinc3_reset_tb;
     sinc3 dut (.*);
 
     always #(PERIOD / 2) CLK = ~CLK;
+
+    // the modulator's reset flop, which decides whether BIT is the latch's preset
+    always @(negedge CLK)
+        modulator_reset <= RST;
 
     // outputs after every edge
     always @(CLK) begin
@@ -43,19 +54,32 @@ module sinc3_reset_tb;
                 words_slow++;
         end
 
-    task automatic run(input int cycles, input logic reset, input logic osr_sel);
+    // Each cycle starts at the fall before it. RST takes its new value at the given time of its
+    // window in the first cycle and keeps it.
+    task automatic run(input int cycles, input logic reset, input logic osr_sel, input change_t change = NOMINAL);
         repeat (cycles) begin
+            #(HOLD);
+            if (change == EARLIEST)
+                RST = reset;
+
             @(posedge CLK);
 
             // comparator resolving
             #5 BIT = 1'bx;
 
             #15;
-            RST = reset;
             OSR_SEL = osr_sel;
+            if (change == NOMINAL)
+                RST = reset;
 
-            // the comparator latch is preset to 0 while RST is high
-            #30 BIT = reset ? 1'b0 : 1'($random(seed));
+            // the comparator latch is preset to 0 while the modulator is reset
+            #30 BIT = modulator_reset ? 1'b0 : 1'($random(seed));
+
+            #(PERIOD / 2 - 50 - SETUP);
+            if (change == LATEST)
+                RST = reset;
+
+            @(negedge CLK);
         end
     endtask
 
@@ -64,21 +88,27 @@ module sinc3_reset_tb;
     initial RST = 1'b1;
 
     initial begin
-        // BIT and OSR_SEL unknown over the first edges
+        // RST reaches the rising-edge registers through two falling-edge stages, so the outputs
+        // are checked from the rise after the second fall. BIT and OSR_SEL stay unknown until then.
+        repeat (2) @(negedge CLK);
         @(posedge CLK);
         checking = 1'b1;
-        @(posedge CLK);
         #20 OSR_SEL = 1'b0;
         #30 BIT = 1'b0;
+        @(negedge CLK);
         run(2, 1'b1, 1'b0);
 
-        run(10 * 256 + 40, 1'b0, 1'b0);
+        run(10 * 256 + 40, 1'b0, 1'b0, EARLIEST);
         run(10 * 64 + 7, 1'b0, 1'b1);
 
-        // second reset, at the fast ratio
-        run(2, 1'b1, 1'b1);
-        run(8 * 64, 1'b0, 1'b1);
-        run(8 * 256, 1'b0, 1'b0);
+        // reset in a word at the fast ratio, one fall long
+        run(1, 1'b1, 1'b1, LATEST);
+        run(8 * 64, 1'b0, 1'b1, EARLIEST);
+        run(8 * 256 + 11, 1'b0, 1'b0);
+
+        // reset in a word at the slow ratio
+        run(3, 1'b1, 1'b0, EARLIEST);
+        run(6 * 256, 1'b0, 1'b0, LATEST);
 
         @(posedge CLK);
         $display("unknown_bits %0d", unknown_bits);

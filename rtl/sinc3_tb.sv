@@ -4,6 +4,10 @@ module sinc3_tb;
 
     localparam real PERIOD = 488.28125;
 
+    // RST window around the fall that samples it
+    localparam real HOLD = 5.0;
+    localparam real SETUP = 5.0;
+
     logic        CLK = 1'b0;
     logic        RST = 1'b1;
     logic        OSR_SEL = 1'b0;
@@ -14,6 +18,8 @@ module sinc3_tb;
     string vector_path;
     string word_path;
     string line;
+    string when;
+    string extra;
     int    vectors;
     int    words;
     int    cycle = -1;
@@ -28,7 +34,7 @@ module sinc3_tb;
 
     // words, read mid-cycle
     always @(negedge CLK)
-        if (DRDY !== 1'b0)
+        if (cycle >= 0 && DRDY !== 1'b0)
             $fdisplay(words, "%0d %b %h", cycle, DRDY, DOUT);
 
     initial begin
@@ -43,10 +49,20 @@ module sinc3_tb;
         if (words == 0)
             $fatal(1, "cannot write %s", word_path);
 
+        // Power-on reset is high over two falls before the first vector, so that the outputs are
+        // reset at its rise.
+        repeat (2) @(negedge CLK);
+
+        // Each line starts at the fall before its cycle, where the earliest RST change is due.
         while ($fgets(line, vectors) > 0) begin
-            fields = $sscanf(line, "%d %d %d", reset, osr_sel, decision);
-            if (fields != 3 || reset > 1 || osr_sel > 1 || decision > 1 || reset < 0 || osr_sel < 0 || decision < 0)
-                $fatal(1, "line %0d of %s is not RST OSR_SEL BIT: %s", cycle + 2, vector_path, line);
+            fields = $sscanf(line, "%d %d %d %s %s", reset, osr_sel, decision, when, extra);
+            if (fields != 4 || reset > 1 || osr_sel > 1 || decision > 1 || reset < 0 || osr_sel < 0 || decision < 0
+                    || (when != "e" && when != "n" && when != "l"))
+                $fatal(1, "line %0d of %s is not RST OSR_SEL BIT WHEN: %s", cycle + 2, vector_path, line);
+
+            #(HOLD);
+            if (when == "e")
+                RST = reset[0];
 
             @(posedge CLK);
             cycle++;
@@ -55,10 +71,17 @@ module sinc3_tb;
             #5 BIT = 1'bx;
 
             #15;
-            RST = reset[0];
             OSR_SEL = osr_sel[0];
+            if (when == "n")
+                RST = reset[0];
 
             #30 BIT = decision[0];
+
+            #(PERIOD / 2 - 50 - SETUP);
+            if (when == "l")
+                RST = reset[0];
+
+            @(negedge CLK);
         end
 
         @(posedge CLK);

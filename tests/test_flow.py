@@ -47,7 +47,13 @@ def slack_report(slow_setup, slow_hold, fast_setup, fast_hold):
             f"fast setup {fast_setup}\nfast hold {fast_hold}\n")
 
 
-def write_run(work, drc="", antenna="", log=None, slack=None):
+def reset_report(slow_setup, slow_hold, fast_setup, fast_hold):
+    return "".join(f"{corner} {check} reset_q$_DFF_N_/D fall {value}\n" for corner, check, value in [
+        ("slow", "setup", slow_setup), ("slow", "hold", slow_hold),
+        ("fast", "setup", fast_setup), ("fast", "hold", fast_hold)])
+
+
+def write_run(work, drc="", antenna="", log=None, slack=None, reset=None):
     reports = work / "reports" / STAGE
     logs = work / "logs" / STAGE
     reports.mkdir(parents=True)
@@ -57,6 +63,8 @@ def write_run(work, drc="", antenna="", log=None, slack=None):
     (logs / "5_2_route.log").write_text(log if log is not None else route_log(0, 0))
     (reports / "6_corner_slack.rpt").write_text(
         slack if slack is not None else slack_report(193.4, 0.82, 193.9, 0.26))
+    (reports / "6_reset_slack.rpt").write_text(
+        reset if reset is not None else reset_report(3.9, 5.6, 4.6, 5.1))
     return reports, logs
 
 
@@ -91,7 +99,7 @@ def test_garbled_antenna_report_fails(tmp_path):
                                 log=route_log(0, 1)))
 
 
-@pytest.mark.parametrize("name", ["5_route_drc.rpt", "drt_antennas.log", "6_corner_slack.rpt"])
+@pytest.mark.parametrize("name", ["5_route_drc.rpt", "drt_antennas.log", "6_corner_slack.rpt", "6_reset_slack.rpt"])
 def test_missing_report_fails(tmp_path, name):
     reports, logs = write_run(tmp_path)
     (reports / name).unlink()
@@ -135,3 +143,29 @@ def test_negative_slack_is_kept(tmp_path):
 def test_incomplete_slack_report_fails(tmp_path, report):
     with pytest.raises(flow.FlowError):
         flow.figures(*write_run(tmp_path, slack=report))
+
+
+# RST, sampled at CLK fall
+
+def test_worst_reset_slack_over_registers_and_corners(tmp_path):
+    report = reset_report(3.9, 5.6, 4.6, 5.1) + "slow setup _2001_/D fall 3.2\nfast hold _2001_/D fall 4.8\n"
+    result = flow.figures(*write_run(tmp_path, reset=report))
+    assert result["reset_setup_slack_ns"] == pytest.approx(3.2)
+    assert result["reset_hold_slack_ns"] == pytest.approx(4.8)
+
+
+def test_reset_taken_at_rising_edge_fails(tmp_path):
+    report = reset_report(3.9, 5.6, 4.6, 5.1) + "slow setup _2002_/D rise 200.0\n"
+    with pytest.raises(flow.FlowError):
+        flow.figures(*write_run(tmp_path, reset=report))
+
+
+@pytest.mark.parametrize("report", [
+    "",
+    reset_report(3.9, 5.6, 4.6, 5.1).replace("fast hold", "fast setup"),
+    reset_report(3.9, 5.6, 4.6, "1e30"),
+    reset_report(3.9, 5.6, 4.6, 5.1).replace(" fall ", " "),
+])
+def test_incomplete_reset_report_fails(tmp_path, report):
+    with pytest.raises(flow.FlowError):
+        flow.figures(*write_run(tmp_path, reset=report))
