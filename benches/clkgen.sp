@@ -1,10 +1,10 @@
 clkgen non-overlap clock generator into its switch loads
 
-.param period = 488.28125n
+.include clock.spice
 .param lead = 10n
 
 Vsupply vdd 0 {vdd}
-Vclock clock 0 pulse(0 {vdd} {lead} 1n 1n {period/2 - 1n} {period})
+Vclock clock 0 pulse(0 {vdd} {lead} 1n 1n {per/2 - 1n} {per})
 Rclock clock clk 50
 
 Xclkgen clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
@@ -21,11 +21,11 @@ Cp2db p2db 0 0.25p
 
 * clock edges seen by the measurements
 .csparam supply = {vdd}
-.csparam rise1 = {lead + period}
-.csparam rise2 = {lead + 2*period}
-.csparam fall2 = {lead + 2.5*period}
-.csparam rise3 = {lead + 3*period}
-.csparam stop = {lead + 3*period + 30n}
+.csparam rise1 = {lead + per}
+.csparam rise2 = {lead + 2*per}
+.csparam fall2 = {lead + 2.5*per}
+.csparam rise3 = {lead + 3*per}
+.csparam stop = {lead + 3*per + 30n}
 
 .control
 set num_threads=1

@@ -1,15 +1,15 @@
 comp trip points by bisection over clock cycles, decision time and power
 
-.param period = 488.28125n
+.include clock.spice
 .param lead = 10n
-.param release = {lead + 2*period + 20n}
+.param release = {lead + 2*per + 20n}
 
 * phase 1 from the bench with the generator's 1 ns edges
 * The clock generator's delay chains took nine tenths of the run time, and the comparator sees
 * only phase 1 and its complement.
-Vp1 p1s 0 pulse(0 {vdd} {lead + 4n} 1n 1n {period/2 - 8n} {period})
+Vp1 p1s 0 pulse(0 {vdd} {lead + 4n} 1n 1n {per/2 - 8n} {per})
 Rp1 p1s p1 50
-Vp1b p1bs 0 pulse({vdd} 0 {lead + 4n} 1n 1n {period/2 - 8n} {period})
+Vp1b p1bs 0 pulse({vdd} 0 {lead + 4n} 1n 1n {per/2 - 8n} {per})
 Rp1b p1bs p1b 50
 
 * reset over the first three clock rises, released 20 ns after the third
@@ -40,7 +40,7 @@ Cbit bit 0 10f $ decimator input
 .option reltol=1e-5
 
 .csparam supply = {vdd}
-.csparam period = {period}
+.csparam period = {per}
 .csparam lead = {lead}
 
 * Each probe follows a cycle at -0.2 V (up trip) or +0.2 V (down trip), so the

@@ -9,11 +9,11 @@ Xloadn outn xn inp vcmi refp phase2
 * The lifted gate has no dc path, so it is held at vdd above the input, where the bsw holds it while on.
 Vboot boot 0 {vdd + 0.9}
 XMI1 vcm boot b1 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCS1 t1 b1 unit2p
+XCS1 t1 b1 cap2p
 XMV1 t1 vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2 vcm boot b2 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCS2A t2 b2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCS2B t2 b2 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCS2A t2 b2 cap250f
+XCS2B t2 b2 cap250f
 XMV2 t2 vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference of the noise analyses, the output totals are what is read

@@ -20,7 +20,7 @@ Rinn ina inn 1k
 
 .control
 set num_threads=1
-save vdd ibias outp outn inp inn xota.cmc xota.vbref vdd#branch
+save vdd ibias outp outn inp inn xota.xota.cmc xota.xota.vbref vdd#branch
 
 * idle power of the int1 instance and its bias share
 * a 0.1 ns first step, because at ss and sf, -40 C the 2 ns one failed at the first point
@@ -33,7 +33,7 @@ echo "power_mw = $&power"
 
 * offset that the sc cmfb leaves on the output common mode, cmc against its reference
 op
-let cmoffset = (v(xota.cmc)-v(xota.vbref))*1e3
+let cmoffset = (v(xota.xota.cmc)-v(xota.xota.vbref))*1e3
 echo "cm_offset_mv = $&cmoffset"
 
 * least gain over the output range

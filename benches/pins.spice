@@ -2,7 +2,7 @@
 * the deck sets trst, refp_v and refn_v, and drives inp_s and inn_s
 * the supply stays flat unless the deck starts it from vdd0
 
-.param per={1/2.048e6}
+.include clock.spice
 .param vdd0={vdd} tramp=10u
 
 VDD vdd 0 pwl(0 {vdd0} {tramp} {vdd})

@@ -1,27 +1,6 @@
 * stability: ota loop gains in each phase of both integrators, by double injection
 .include $ROOT/blocks/wires.spice
-
-.subckt cap500f top bot
-XC1 top bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-.ends cap500f
-
-.subckt cap2p top bot
-XC1 top bot cap500f
-XC2 top bot cap500f
-XC3 top bot cap500f
-XC4 top bot cap500f
-.ends cap2p
-
-.subckt cap8p top bot
-XC1 top bot cap2p
-XC2 top bot cap2p
-XC3 top bot cap2p
-XC4 top bot cap2p
-.ends cap8p
-
-.subckt cap250f top bot
-XC1 top bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-.ends cap250f
+.include int1_loads.spice
 
 * on-state bsw gates have no dc path, so each gets its bootstrapped level through an inductor
 .subckt lift a gate vdd
@@ -32,46 +11,26 @@ Llift up gate 1e12
 * int1 phase 1, one side: c3 closes the loop, c4 holds the error, x floats
 * int2's cs2 samples the output through its bsw
 .subckt int1phi1 out n vcmi vdd
-XC3 h out cap2p
+XINT1 out x n a h int1_phase1
 XMH h vdd n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC4 n a cap2p
 XMA a vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCI x out cap8p
+LX x vcmi 1e12
 XSL out b vdd 0 vdd 0 bsw
 XWSL xsl.bottom xsl.gate 0 bsw_wires
 XLIFT out xsl.gate vdd lift
 XCS2A t b cap250f
 XCS2B t b cap250f
 XMT t vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* int1's nets to ground from its extraction (make extract); int2's sampling plates as in int2
-CBO out 0 200f
-CBA a 0 84f
-CBB b 0 10f
-CWN n 0 71f
-CWH h 0 68f
-CWX x 0 101f
-LX x vcmi 1e12
+CBB b 0 10f $ int2's sampling plates as in int2
 .ends int1phi1
 
 * int1 phase 2, one side: ci1 from x, c4 from x to the input, cs1 to the reference through the dac
 .subckt int1phi2 out n vcmi refp refn y yb vdd
-XCI x out cap8p
-XC4 n a cap2p
+XINT1 out x n a t b h int1_phase2
 XMA a vdd x 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCS t b cap2p
 XMT t vdd x 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDAC b refp refn y yb vdd vdd 0 dac
-XWxdacxrefp xdac.xrefp.bottom xdac.xrefp.gate 0 bsw_wires
-XWxdacxrefn xdac.xrefn.bottom xdac.xrefn.gate 0 bsw_wires
-XC3 h out cap2p
 XMH h vdd vcmi 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* int1's nets to ground from its extraction (make extract)
-CBO out 0 200f
-CBA a 0 84f
-CBB b 0 83f
-CWN n 0 71f
-CWX x 0 101f
-CWT t 0 74f
+XDAC b refp refn y yb vdd int1_dac
 LX x vcmi 1e12
 .ends int1phi2
 
@@ -100,9 +59,7 @@ XMT2 t vdd n 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XCS1 t b cap250f
 XCS2 t b cap250f
 XCD t d cap250f
-XDAC d refp refn y yb vdd vdd 0 dac
-XWxdacxrefp xdac.xrefp.bottom xdac.xrefp.gate 0 bsw_wires
-XWxdacxrefn xdac.xrefn.bottom xdac.xrefn.gate 0 bsw_wires
+XDAC d refp refn y yb vdd vdd 0 dac_wired
 CCOMP out 0 50f
 * bottom plates at int1's extracted 10 fF a 0.5 pF unit
 CBO out 0 20f
@@ -160,18 +117,12 @@ Rba iba 0 1meg
 Xba iba ib1a ib2a ibca vdd 0 bias
 Rib2a vaux ib2a 80k
 Ribca vaux ibca 160k
-Xoa inpa inna outpa outna xsta.vcm ib1a xsta.p1 xsta.p1b xsta.p2 xsta.p2b 0 vdd vdd 0 ota
-XWxoa inpa inna outpa outna xoa.osp xoa.osn xoa.fp xoa.fn xoa.s xoa.cmc 0 ota_wires
-XWxoasop xoa.xsop.bottom xoa.xsop.gate 0 bsw_wires
-XWxoason xoa.xson.bottom xoa.xson.gate 0 bsw_wires
-XWxoasvp xoa.xsvp.bottom xoa.xsvp.gate 0 bsw_wires
-XWxoasvn xoa.xsvn.bottom xoa.xsvn.gate 0 bsw_wires
-XWxoasrv xoa.xsrv.bottom xoa.xsrv.gate 0 bsw_wires
-Xsta inpa inna outpa outna vdd xoa.cmc station p1v={vdd} p2v=0
+Xoa inpa inna outpa outna xsta.vcm ib1a xsta.p1 xsta.p1b xsta.p2 xsta.p2b 0 vdd vdd 0 ota_wired
+Xsta inpa inna outpa outna vdd xoa.xota.cmc station p1v={vdd} p2v=0
 Xnpa outpa npa xsta.vcmi vdd int1phi1
 Xnna outna nna xsta.vcmi vdd int1phi1
-XLSOPA outpa xoa.xsop.gate vdd lift
-XLSONA outna xoa.xson.gate vdd lift
+XLSOPA outpa xoa.xota.xsop.gate vdd lift
+XLSONA outna xoa.xota.xson.gate vdd lift
 
 * int1, phase 2
 Ibb 0 ibb 10u
@@ -179,18 +130,12 @@ Rbb ibb 0 1meg
 Xbb ibb ib1b ib2b ibcb vdd 0 bias
 Rib2b vaux ib2b 80k
 Ribcb vaux ibcb 160k
-Xob inpb innb outpb outnb xstb.vcm ib1b xstb.p1 xstb.p1b xstb.p2 xstb.p2b 0 vdd vdd 0 ota
-XWxob inpb innb outpb outnb xob.osp xob.osn xob.fp xob.fn xob.s xob.cmc 0 ota_wires
-XWxobsop xob.xsop.bottom xob.xsop.gate 0 bsw_wires
-XWxobson xob.xson.bottom xob.xson.gate 0 bsw_wires
-XWxobsvp xob.xsvp.bottom xob.xsvp.gate 0 bsw_wires
-XWxobsvn xob.xsvn.bottom xob.xsvn.gate 0 bsw_wires
-XWxobsrv xob.xsrv.bottom xob.xsrv.gate 0 bsw_wires
-Xstb inpb innb outpb outnb vdd xob.cmc station p1v=0 p2v={vdd}
+Xob inpb innb outpb outnb xstb.vcm ib1b xstb.p1 xstb.p1b xstb.p2 xstb.p2b 0 vdd vdd 0 ota_wired
+Xstb inpb innb outpb outnb vdd xob.xota.cmc station p1v=0 p2v={vdd}
 Xnpb outpb npb xstb.vcmi refp refn y yb vdd int1phi2
 Xnnb outnb nnb xstb.vcmi refp refn yb y vdd int1phi2
-XLSVPB xstb.vcm xob.xsvp.gate vdd lift
-XLSVNB xstb.vcm xob.xsvn.gate vdd lift
+XLSVPB xstb.vcm xob.xota.xsvp.gate vdd lift
+XLSVNB xstb.vcm xob.xota.xsvn.gate vdd lift
 
 * int2, phase 1
 Ibc 0 ibc 10u
@@ -198,18 +143,12 @@ Rbc ibc 0 1meg
 Xbc ibc ib1c ib2c ibcc vdd 0 bias
 Rib1c vaux ib1c 80k
 Ribcc vaux ibcc 160k
-Xoc inpc innc outpc outnc xstc.vcm ib2c xstc.p1 xstc.p1b xstc.p2 xstc.p2b 0 vdd vdd 0 ota
-XWxoc inpc innc outpc outnc xoc.osp xoc.osn xoc.fp xoc.fn xoc.s xoc.cmc 0 ota_wires
-XWxocsop xoc.xsop.bottom xoc.xsop.gate 0 bsw_wires
-XWxocson xoc.xson.bottom xoc.xson.gate 0 bsw_wires
-XWxocsvp xoc.xsvp.bottom xoc.xsvp.gate 0 bsw_wires
-XWxocsvn xoc.xsvn.bottom xoc.xsvn.gate 0 bsw_wires
-XWxocsrv xoc.xsrv.bottom xoc.xsrv.gate 0 bsw_wires
-Xstc inpc innc outpc outnc vdd xoc.cmc station p1v={vdd} p2v=0
+Xoc inpc innc outpc outnc xstc.vcm ib2c xstc.p1 xstc.p1b xstc.p2 xstc.p2b 0 vdd vdd 0 ota_wired
+Xstc inpc innc outpc outnc vdd xoc.xota.cmc station p1v={vdd} p2v=0
 Xnpc outpc npc xstc.vcmi vdd int2phi1
 Xnnc outnc nnc xstc.vcmi vdd int2phi1
-XLSOPC outpc xoc.xsop.gate vdd lift
-XLSONC outnc xoc.xson.gate vdd lift
+XLSOPC outpc xoc.xota.xsop.gate vdd lift
+XLSONC outnc xoc.xota.xson.gate vdd lift
 
 * int2, phase 2
 Ibd 0 ibd 10u
@@ -217,14 +156,8 @@ Rbd ibd 0 1meg
 Xbd ibd ib1d ib2d ibcd vdd 0 bias
 Rib1d vaux ib1d 80k
 Ribcd vaux ibcd 160k
-Xod inpd innd outpd outnd xstd.vcm ib2d xstd.p1 xstd.p1b xstd.p2 xstd.p2b 0 vdd vdd 0 ota
-XWxod inpd innd outpd outnd xod.osp xod.osn xod.fp xod.fn xod.s xod.cmc 0 ota_wires
-XWxodsop xod.xsop.bottom xod.xsop.gate 0 bsw_wires
-XWxodson xod.xson.bottom xod.xson.gate 0 bsw_wires
-XWxodsvp xod.xsvp.bottom xod.xsvp.gate 0 bsw_wires
-XWxodsvn xod.xsvn.bottom xod.xsvn.gate 0 bsw_wires
-XWxodsrv xod.xsrv.bottom xod.xsrv.gate 0 bsw_wires
-Xstd inpd innd outpd outnd vdd xod.cmc station p1v=0 p2v={vdd}
+Xod inpd innd outpd outnd xstd.vcm ib2d xstd.p1 xstd.p1b xstd.p2 xstd.p2b 0 vdd vdd 0 ota_wired
+Xstd inpd innd outpd outnd vdd xod.xota.cmc station p1v=0 p2v={vdd}
 Xnpd outpd npd bpd xstd.vcmi refp refn y yb vdd int2phi2
 Xnnd outnd nnd bnd xstd.vcmi refp refn yb y vdd int2phi2
 XSSH bpd bnd vdd 0 vdd 0 bsw
@@ -232,8 +165,8 @@ XWxssh xssh.bottom xssh.gate 0 bsw_wires
 XLSSH bpd xssh.gate vdd lift
 LBPD xstd.vcm bpd 1e12
 LBND xstd.vcm bnd 1e12
-XLSVPD xstd.vcm xod.xsvp.gate vdd lift
-XLSVND xstd.vcm xod.xsvn.gate vdd lift
+XLSVPD xstd.vcm xod.xota.xsvp.gate vdd lift
+XLSVND xstd.vcm xod.xota.xsvn.gate vdd lift
 
 * differential breaks at the ota inputs, + on the ota side
 * each input is fed from the network of the opposite output
@@ -258,32 +191,32 @@ Iind 0 innd dc 0 ac 0 180
 * a current across a kit mim, which is a pure capacitor, equals a series voltage of i/(jwc).
 * in phase 1 the sampling capacitors are cut at their cmc-side plate, which ignores the on
 * transmission gate between that plate and cmc.
-Iccpa outpa xoa.cmc dc 0 ac 0
-Iccna outna xoa.cmc dc 0 ac 0
-Icspa xoa.osp xoa.csp dc 0 ac 0
-Icsna xoa.osn xoa.csn dc 0 ac 0
-Icma 0 xoa.cmc dc 0 ac 0
-Iccpb outpb xob.cmc dc 0 ac 0
-Iccnb outnb xob.cmc dc 0 ac 0
-Icmb 0 xob.cmc dc 0 ac 0
-Iccpc outpc xoc.cmc dc 0 ac 0
-Iccnc outnc xoc.cmc dc 0 ac 0
-Icspc xoc.osp xoc.csp dc 0 ac 0
-Icsnc xoc.osn xoc.csn dc 0 ac 0
-Icmc 0 xoc.cmc dc 0 ac 0
-Iccpd outpd xod.cmc dc 0 ac 0
-Iccnd outnd xod.cmc dc 0 ac 0
-Icmd 0 xod.cmc dc 0 ac 0
+Iccpa outpa xoa.xota.cmc dc 0 ac 0
+Iccna outna xoa.xota.cmc dc 0 ac 0
+Icspa xoa.xota.osp xoa.xota.csp dc 0 ac 0
+Icsna xoa.xota.osn xoa.xota.csn dc 0 ac 0
+Icma 0 xoa.xota.cmc dc 0 ac 0
+Iccpb outpb xob.xota.cmc dc 0 ac 0
+Iccnb outnb xob.xota.cmc dc 0 ac 0
+Icmb 0 xob.xota.cmc dc 0 ac 0
+Iccpc outpc xoc.xota.cmc dc 0 ac 0
+Iccnc outnc xoc.xota.cmc dc 0 ac 0
+Icspc xoc.xota.osp xoc.xota.csp dc 0 ac 0
+Icsnc xoc.xota.osn xoc.xota.csn dc 0 ac 0
+Icmc 0 xoc.xota.cmc dc 0 ac 0
+Iccpd outpd xod.xota.cmc dc 0 ac 0
+Iccnd outnd xod.xota.cmc dc 0 ac 0
+Icmd 0 xod.xota.cmc dc 0 ac 0
 
 * starting guesses, without which the four servoed otas need gmin stepping and can fail
 .nodeset v(outpa)=0.9 v(outna)=0.9 v(inpa)=0.2 v(inna)=0.2 v(npa)=0.2 v(nna)=0.2
-.nodeset v(xoa.cmc)={vdd-1.15} v(xsta.cms)={vdd-1.15} v(xoa.s)=1 v(xoa.fn)=0.2 v(xoa.fp)=0.2
+.nodeset v(xoa.xota.cmc)={vdd-1.15} v(xsta.cms)={vdd-1.15} v(xoa.xota.s)=1 v(xoa.xota.fn)=0.2 v(xoa.xota.fp)=0.2
 .nodeset v(outpb)=0.9 v(outnb)=0.9 v(inpb)=0.2 v(innb)=0.2 v(npb)=0.2 v(nnb)=0.2
-.nodeset v(xob.cmc)={vdd-1.15} v(xstb.cms)={vdd-1.15} v(xob.s)=1 v(xob.fn)=0.2 v(xob.fp)=0.2
+.nodeset v(xob.xota.cmc)={vdd-1.15} v(xstb.cms)={vdd-1.15} v(xob.xota.s)=1 v(xob.xota.fn)=0.2 v(xob.xota.fp)=0.2
 .nodeset v(outpc)=0.9 v(outnc)=0.9 v(inpc)=0.2 v(innc)=0.2 v(npc)=0.2 v(nnc)=0.2
-.nodeset v(xoc.cmc)={vdd-1.15} v(xstc.cms)={vdd-1.15} v(xoc.s)=1 v(xoc.fn)=0.2 v(xoc.fp)=0.2
+.nodeset v(xoc.xota.cmc)={vdd-1.15} v(xstc.cms)={vdd-1.15} v(xoc.xota.s)=1 v(xoc.xota.fn)=0.2 v(xoc.xota.fp)=0.2
 .nodeset v(outpd)=0.9 v(outnd)=0.9 v(inpd)=0.2 v(innd)=0.2 v(npd)=0.2 v(nnd)=0.2
-.nodeset v(xod.cmc)={vdd-1.15} v(xstd.cms)={vdd-1.15} v(xod.s)=1 v(xod.fn)=0.2 v(xod.fp)=0.2
+.nodeset v(xod.xota.cmc)={vdd-1.15} v(xstd.cms)={vdd-1.15} v(xod.xota.s)=1 v(xod.xota.fn)=0.2 v(xod.xota.fp)=0.2
 
 .control
 set num_threads=1
@@ -291,8 +224,8 @@ set wr_singlescale
 set wr_vecnames
 save inpa inna npa nna inpb innb npb nnb inpc innc npc nnc inpd innd npd nnd
 save vipa#branch vina#branch vipb#branch vinb#branch vipc#branch vinc#branch vipd#branch vind#branch
-save outpa outna xoa.cmc xoa.osp xoa.csp xoa.osn xoa.csn outpb outnb xob.cmc
-save outpc outnc xoc.cmc xoc.osp xoc.csp xoc.osn xoc.csn outpd outnd xod.cmc
+save outpa outna xoa.xota.cmc xoa.xota.osp xoa.xota.csp xoa.xota.osn xoa.xota.csn outpb outnb xob.xota.cmc
+save outpc outnc xoc.xota.cmc xoc.xota.osp xoc.xota.csp xoc.xota.osn xoc.xota.csn outpd outnd xod.xota.cmc
 
 * operating point, every output near vcm
 op
@@ -303,8 +236,8 @@ foreach node outpa outna outpb outnb outpc outnc outpd outnd
     quit 1
   end
 end
-let cc = @c.xoa.xccp.c1[capacitance]
-let cs = @c.xoa.xcsp.c1[capacitance]
+let cc = @c.xoa.xota.xccp.c1[capacitance]
+let cs = @c.xoa.xota.xcsp.c1[capacitance]
 let ratio = cs/cc
 set ccval = "$&cc"
 set csval = "$&cs"
@@ -375,10 +308,10 @@ alter @iccpd[acmag] = 1
 alter @iccnd[acmag] = 1
 ac dec 40 1k 1g
 let series = 1/(j(2*pi*frequency)*$ccval)
-let cva = -(v(xoa.cmc)-series)/v(xoa.cmc)
-let cvb = -(v(xob.cmc)-series)/v(xob.cmc)
-let cvc = -(v(xoc.cmc)-series)/v(xoc.cmc)
-let cvd = -(v(xod.cmc)-series)/v(xod.cmc)
+let cva = -(v(xoa.xota.cmc)-series)/v(xoa.xota.cmc)
+let cvb = -(v(xob.xota.cmc)-series)/v(xob.xota.cmc)
+let cvc = -(v(xoc.xota.cmc)-series)/v(xoc.xota.cmc)
+let cvd = -(v(xod.xota.cmc)-series)/v(xod.xota.cmc)
 
 * common-mode current injection
 alter @iccpa[acmag] = 0
@@ -399,10 +332,10 @@ alter @icmc[acmag] = 1
 alter @icmd[acmag] = 1
 ac dec 40 1k 1g
 let jw = j(2*pi*frequency)
-let iya = jw*$ccval*(2*v(xoa.cmc)-v(outpa)-v(outna)) + jw*$csval*(v(xoa.csp)-v(xoa.osp)+v(xoa.csn)-v(xoa.osn))
-let iyb = jw*$ccval*(2*v(xob.cmc)-v(outpb)-v(outnb))
-let iyc = jw*$ccval*(2*v(xoc.cmc)-v(outpc)-v(outnc)) + jw*$csval*(v(xoc.csp)-v(xoc.osp)+v(xoc.csn)-v(xoc.osn))
-let iyd = jw*$ccval*(2*v(xod.cmc)-v(outpd)-v(outnd))
+let iya = jw*$ccval*(2*v(xoa.xota.cmc)-v(outpa)-v(outna)) + jw*$csval*(v(xoa.xota.csp)-v(xoa.xota.osp)+v(xoa.xota.csn)-v(xoa.xota.osn))
+let iyb = jw*$ccval*(2*v(xob.xota.cmc)-v(outpb)-v(outnb))
+let iyc = jw*$ccval*(2*v(xoc.xota.cmc)-v(outpc)-v(outnc)) + jw*$csval*(v(xoc.xota.csp)-v(xoc.xota.osp)+v(xoc.xota.csn)-v(xoc.xota.osn))
+let iyd = jw*$ccval*(2*v(xod.xota.cmc)-v(outpd)-v(outnd))
 let cia = iya/(1-iya)
 let cib = iyb/(1-iyb)
 let cic = iyc/(1-iyc)

@@ -1,6 +1,6 @@
 switches: on-resistance of bsw, the virtual-ground nmos and the dac gates
 
-.param per=488.28125n
+.include clock.spice
 .param ton=240n
 
 VDD vdd 0 {vdd}
@@ -98,7 +98,7 @@ VP1 rp1x 0 1.3
 RP1 rp1x rp1 200
 VN1 rn1x 0 0.5
 RN1 rn1x rn1 200
-XD1 o1 rp1 rn1 hi lo en vdd 0 dac
+XD1 o1 rp1 rn1 hi lo en vdd 0 dac_wired
 CO1 o1 0 2.3p
 RO1 o1 co1 5k
 VCO1 co1 0 1.4
@@ -107,7 +107,7 @@ VP2 rp2x 0 0.9
 RP2 rp2x rp2 200
 VN2 rn2x 0 0.9
 RN2 rn2x rn2 200
-XD2 o2 rp2 rn2 hi lo en vdd 0 dac
+XD2 o2 rp2 rn2 hi lo en vdd 0 dac_wired
 CO2 o2 0 2.3p
 RO2 o2 co2 5k
 VCO2 co2 0 1.0
@@ -116,7 +116,7 @@ VP3 rp3x 0 1.3
 RP3 rp3x rp3 200
 VN3 rn3x 0 0.5
 RN3 rn3x rn3 200
-XD3 o3 rp3 rn3 lo hi en vdd 0 dac
+XD3 o3 rp3 rn3 lo hi en vdd 0 dac_wired
 CO3 o3 0 2.3p
 RO3 o3 co3 5k
 VCO3 co3 0 0.6
@@ -125,7 +125,7 @@ VP4 rp4x 0 0.9
 RP4 rp4x rp4 200
 VN4 rn4x 0 0.9
 RN4 rn4x rn4 200
-XD4 o4 rp4 rn4 lo hi en vdd 0 dac
+XD4 o4 rp4 rn4 lo hi en vdd 0 dac_wired
 CO4 o4 0 2.3p
 RO4 o4 co4 5k
 VCO4 co4 0 1.0
@@ -141,19 +141,11 @@ XWxs5 xs5.bottom xs5.gate 0 bsw_wires
 XWxs6 xs6.bottom xs6.gate 0 bsw_wires
 XWxs7 xs7.bottom xs7.gate 0 bsw_wires
 XWxs8 xs8.bottom xs8.gate 0 bsw_wires
-XWxd1xrefp xd1.xrefp.bottom xd1.xrefp.gate 0 bsw_wires
-XWxd1xrefn xd1.xrefn.bottom xd1.xrefn.gate 0 bsw_wires
-XWxd2xrefp xd2.xrefp.bottom xd2.xrefp.gate 0 bsw_wires
-XWxd2xrefn xd2.xrefn.bottom xd2.xrefn.gate 0 bsw_wires
-XWxd3xrefp xd3.xrefp.bottom xd3.xrefp.gate 0 bsw_wires
-XWxd3xrefn xd3.xrefn.bottom xd3.xrefn.gate 0 bsw_wires
-XWxd4xrefp xd4.xrefp.bottom xd4.xrefp.gate 0 bsw_wires
-XWxd4xrefn xd4.xrefn.bottom xd4.xrefn.gate 0 bsw_wires
 
 .control
 set num_threads=1
 save v(a0) v(b0) v(c0) v(a1) v(b1) v(c1) v(a2) v(b2) v(c2) v(a3) v(b3) v(c3) v(a4) v(b4) v(c4) v(a5) v(b5) v(c5) v(a6) v(b6) v(c6) v(a7) v(b7) v(c7) v(a8) v(b8) v(c8) v(vcmi) v(x) v(cx) v(rp1) v(o1) v(co1) v(rp2) v(o2) v(co2) v(rn3) v(o3) v(co3) v(rn4) v(o4) v(co4)
-save v(en) v(enb) v(vdd) v(rn1) v(rn2) v(rp3) v(rp4) v(xd1.refn_off) v(xd1.refn_on) v(xd1.refp_off) v(xd1.refp_on) v(xd1.xrefn.bottom) v(xd1.xrefn.cascode) v(xd1.xrefn.gate) v(xd1.xrefn.lift) v(xd1.xrefn.top) v(xd1.xrefp.bottom) v(xd1.xrefp.cascode) v(xd1.xrefp.gate) v(xd1.xrefp.lift) v(xd1.xrefp.top) v(xd2.refn_off) v(xd2.refn_on) v(xd2.refp_off) v(xd2.refp_on) v(xd2.xrefn.bottom) v(xd2.xrefn.cascode) v(xd2.xrefn.gate) v(xd2.xrefn.lift) v(xd2.xrefn.top) v(xd2.xrefp.bottom) v(xd2.xrefp.cascode) v(xd2.xrefp.gate) v(xd2.xrefp.lift) v(xd2.xrefp.top) v(xd3.refn_off) v(xd3.refn_on) v(xd3.refp_off) v(xd3.refp_on) v(xd3.xrefn.bottom) v(xd3.xrefn.cascode) v(xd3.xrefn.gate) v(xd3.xrefn.lift) v(xd3.xrefn.top) v(xd3.xrefp.bottom) v(xd3.xrefp.cascode) v(xd3.xrefp.gate) v(xd3.xrefp.lift) v(xd3.xrefp.top) v(xd4.refn_off) v(xd4.refn_on) v(xd4.refp_off) v(xd4.refp_on) v(xd4.xrefn.bottom) v(xd4.xrefn.cascode) v(xd4.xrefn.gate) v(xd4.xrefn.lift) v(xd4.xrefn.top) v(xd4.xrefp.bottom) v(xd4.xrefp.cascode) v(xd4.xrefp.gate) v(xd4.xrefp.lift) v(xd4.xrefp.top) v(xs0.bottom) v(xs0.cascode) v(xs0.gate) v(xs0.lift) v(xs0.top) v(xs1.bottom) v(xs1.cascode) v(xs1.gate) v(xs1.lift) v(xs1.top) v(xs2.bottom) v(xs2.cascode) v(xs2.gate) v(xs2.lift) v(xs2.top) v(xs3.bottom) v(xs3.cascode) v(xs3.gate) v(xs3.lift) v(xs3.top) v(xs4.bottom) v(xs4.cascode) v(xs4.gate) v(xs4.lift) v(xs4.top) v(xs5.bottom) v(xs5.cascode) v(xs5.gate) v(xs5.lift) v(xs5.top) v(xs6.bottom) v(xs6.cascode) v(xs6.gate) v(xs6.lift) v(xs6.top) v(xs7.bottom) v(xs7.cascode) v(xs7.gate) v(xs7.lift) v(xs7.top) v(xs8.bottom) v(xs8.cascode) v(xs8.gate) v(xs8.lift) v(xs8.top)
+save v(en) v(enb) v(vdd) v(rn1) v(rn2) v(rp3) v(rp4) v(xd1.xdac.refn_off) v(xd1.xdac.refn_on) v(xd1.xdac.refp_off) v(xd1.xdac.refp_on) v(xd1.xdac.xrefn.bottom) v(xd1.xdac.xrefn.cascode) v(xd1.xdac.xrefn.gate) v(xd1.xdac.xrefn.lift) v(xd1.xdac.xrefn.top) v(xd1.xdac.xrefp.bottom) v(xd1.xdac.xrefp.cascode) v(xd1.xdac.xrefp.gate) v(xd1.xdac.xrefp.lift) v(xd1.xdac.xrefp.top) v(xd2.xdac.refn_off) v(xd2.xdac.refn_on) v(xd2.xdac.refp_off) v(xd2.xdac.refp_on) v(xd2.xdac.xrefn.bottom) v(xd2.xdac.xrefn.cascode) v(xd2.xdac.xrefn.gate) v(xd2.xdac.xrefn.lift) v(xd2.xdac.xrefn.top) v(xd2.xdac.xrefp.bottom) v(xd2.xdac.xrefp.cascode) v(xd2.xdac.xrefp.gate) v(xd2.xdac.xrefp.lift) v(xd2.xdac.xrefp.top) v(xd3.xdac.refn_off) v(xd3.xdac.refn_on) v(xd3.xdac.refp_off) v(xd3.xdac.refp_on) v(xd3.xdac.xrefn.bottom) v(xd3.xdac.xrefn.cascode) v(xd3.xdac.xrefn.gate) v(xd3.xdac.xrefn.lift) v(xd3.xdac.xrefn.top) v(xd3.xdac.xrefp.bottom) v(xd3.xdac.xrefp.cascode) v(xd3.xdac.xrefp.gate) v(xd3.xdac.xrefp.lift) v(xd3.xdac.xrefp.top) v(xd4.xdac.refn_off) v(xd4.xdac.refn_on) v(xd4.xdac.refp_off) v(xd4.xdac.refp_on) v(xd4.xdac.xrefn.bottom) v(xd4.xdac.xrefn.cascode) v(xd4.xdac.xrefn.gate) v(xd4.xdac.xrefn.lift) v(xd4.xdac.xrefn.top) v(xd4.xdac.xrefp.bottom) v(xd4.xdac.xrefp.cascode) v(xd4.xdac.xrefp.gate) v(xd4.xdac.xrefp.lift) v(xd4.xdac.xrefp.top) v(xs0.bottom) v(xs0.cascode) v(xs0.gate) v(xs0.lift) v(xs0.top) v(xs1.bottom) v(xs1.cascode) v(xs1.gate) v(xs1.lift) v(xs1.top) v(xs2.bottom) v(xs2.cascode) v(xs2.gate) v(xs2.lift) v(xs2.top) v(xs3.bottom) v(xs3.cascode) v(xs3.gate) v(xs3.lift) v(xs3.top) v(xs4.bottom) v(xs4.cascode) v(xs4.gate) v(xs4.lift) v(xs4.top) v(xs5.bottom) v(xs5.cascode) v(xs5.gate) v(xs5.lift) v(xs5.top) v(xs6.bottom) v(xs6.cascode) v(xs6.gate) v(xs6.lift) v(xs6.top) v(xs7.bottom) v(xs7.cascode) v(xs7.gate) v(xs7.lift) v(xs7.top) v(xs8.bottom) v(xs8.cascode) v(xs8.gate) v(xs8.lift) v(xs8.top)
 * Gear integration and 0.02 ns steps show the overshoot at each closing. The trapezoidal
 * rule rang at these edges, and at ss, 1.98 V, -40 C gear read 2.024, 2.060 and 2.075 V at
 * 0.2, 0.05 and 0.02 ns steps.
@@ -208,16 +200,16 @@ end
 * voltage stress of every bsw device over the run, gate to either channel end and drain to source
 define larger(a, b) (a + b + abs(a - b))/2
 define channel(g, d, s) larger(vecmax(abs(g - d)), vecmax(abs(g - s)))
-set inst = ( xs0 xs1 xs2 xs3 xs4 xs5 xs6 xs7 xs8 xd1.xrefp xd1.xrefn xd2.xrefp xd2.xrefn xd3.xrefp xd3.xrefn xd4.xrefp xd4.xrefn )
+set inst = ( xs0 xs1 xs2 xs3 xs4 xs5 xs6 xs7 xs8 xd1.xdac.xrefp xd1.xdac.xrefn xd2.xdac.xrefp xd2.xdac.xrefn xd3.xdac.xrefp xd3.xdac.xrefn xd4.xdac.xrefp xd4.xdac.xrefn )
 set na = ( a0 a1 a2 a3 a4 a5 a6 a7 a8 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 )
 set nb = ( b0 b1 b2 b3 b4 b5 b6 b7 b8 o1 o1 o2 o2 o3 o3 o4 o4 )
-set nen = ( en en en en en en en en en xd1.refp_on xd1.refn_on xd2.refp_on xd2.refn_on xd3.refp_on xd3.refn_on xd4.refp_on xd4.refn_on )
-set nenb = ( enb enb enb enb enb enb enb enb enb xd1.refp_off xd1.refn_off xd2.refp_off xd2.refn_off xd3.refp_off xd3.refn_off xd4.refp_off xd4.refn_off )
-set ng = ( xs0.gate xs1.gate xs2.gate xs3.gate xs4.gate xs5.gate xs6.gate xs7.gate xs8.gate xd1.xrefp.gate xd1.xrefn.gate xd2.xrefp.gate xd2.xrefn.gate xd3.xrefp.gate xd3.xrefn.gate xd4.xrefp.gate xd4.xrefn.gate )
-set nt = ( xs0.top xs1.top xs2.top xs3.top xs4.top xs5.top xs6.top xs7.top xs8.top xd1.xrefp.top xd1.xrefn.top xd2.xrefp.top xd2.xrefn.top xd3.xrefp.top xd3.xrefn.top xd4.xrefp.top xd4.xrefn.top )
-set nbt = ( xs0.bottom xs1.bottom xs2.bottom xs3.bottom xs4.bottom xs5.bottom xs6.bottom xs7.bottom xs8.bottom xd1.xrefp.bottom xd1.xrefn.bottom xd2.xrefp.bottom xd2.xrefn.bottom xd3.xrefp.bottom xd3.xrefn.bottom xd4.xrefp.bottom xd4.xrefn.bottom )
-set nl = ( xs0.lift xs1.lift xs2.lift xs3.lift xs4.lift xs5.lift xs6.lift xs7.lift xs8.lift xd1.xrefp.lift xd1.xrefn.lift xd2.xrefp.lift xd2.xrefn.lift xd3.xrefp.lift xd3.xrefn.lift xd4.xrefp.lift xd4.xrefn.lift )
-set nc = ( xs0.cascode xs1.cascode xs2.cascode xs3.cascode xs4.cascode xs5.cascode xs6.cascode xs7.cascode xs8.cascode xd1.xrefp.cascode xd1.xrefn.cascode xd2.xrefp.cascode xd2.xrefn.cascode xd3.xrefp.cascode xd3.xrefn.cascode xd4.xrefp.cascode xd4.xrefn.cascode )
+set nen = ( en en en en en en en en en xd1.xdac.refp_on xd1.xdac.refn_on xd2.xdac.refp_on xd2.xdac.refn_on xd3.xdac.refp_on xd3.xdac.refn_on xd4.xdac.refp_on xd4.xdac.refn_on )
+set nenb = ( enb enb enb enb enb enb enb enb enb xd1.xdac.refp_off xd1.xdac.refn_off xd2.xdac.refp_off xd2.xdac.refn_off xd3.xdac.refp_off xd3.xdac.refn_off xd4.xdac.refp_off xd4.xdac.refn_off )
+set ng = ( xs0.gate xs1.gate xs2.gate xs3.gate xs4.gate xs5.gate xs6.gate xs7.gate xs8.gate xd1.xdac.xrefp.gate xd1.xdac.xrefn.gate xd2.xdac.xrefp.gate xd2.xdac.xrefn.gate xd3.xdac.xrefp.gate xd3.xdac.xrefn.gate xd4.xdac.xrefp.gate xd4.xdac.xrefn.gate )
+set nt = ( xs0.top xs1.top xs2.top xs3.top xs4.top xs5.top xs6.top xs7.top xs8.top xd1.xdac.xrefp.top xd1.xdac.xrefn.top xd2.xdac.xrefp.top xd2.xdac.xrefn.top xd3.xdac.xrefp.top xd3.xdac.xrefn.top xd4.xdac.xrefp.top xd4.xdac.xrefn.top )
+set nbt = ( xs0.bottom xs1.bottom xs2.bottom xs3.bottom xs4.bottom xs5.bottom xs6.bottom xs7.bottom xs8.bottom xd1.xdac.xrefp.bottom xd1.xdac.xrefn.bottom xd2.xdac.xrefp.bottom xd2.xdac.xrefn.bottom xd3.xdac.xrefp.bottom xd3.xdac.xrefn.bottom xd4.xdac.xrefp.bottom xd4.xdac.xrefn.bottom )
+set nl = ( xs0.lift xs1.lift xs2.lift xs3.lift xs4.lift xs5.lift xs6.lift xs7.lift xs8.lift xd1.xdac.xrefp.lift xd1.xdac.xrefn.lift xd2.xdac.xrefp.lift xd2.xdac.xrefn.lift xd3.xdac.xrefp.lift xd3.xdac.xrefn.lift xd4.xdac.xrefp.lift xd4.xdac.xrefn.lift )
+set nc = ( xs0.cascode xs1.cascode xs2.cascode xs3.cascode xs4.cascode xs5.cascode xs6.cascode xs7.cascode xs8.cascode xd1.xdac.xrefp.cascode xd1.xdac.xrefn.cascode xd2.xdac.xrefp.cascode xd2.xdac.xrefn.cascode xd3.xdac.xrefp.cascode xd3.xdac.xrefn.cascode xd4.xdac.xrefp.cascode xd4.xdac.xrefn.cascode )
 let gate_stress_v = 0
 let ds_stress_v = 0
 let i = 1

@@ -3,7 +3,7 @@
 .subckt int2 INP INN OUTP OUTN REFP REFN VCM VCMI Y YB RST IB P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
 
 * ota, outp - outn = a (inp - inn), so side p feeds its inn
-XOTA XN XP OUTP OUTN VCM IB P1 P1B P2 P2B RSTS RSTSB VDD VSS ota
+XOTA XN XP OUTP OUTN VCM IB P1 P1B P2 P2B RSTS RSTSB VDD VSS ota_wired
 
 * cs2 samples v1 in phi1, bottom plates shorted p to n in phi2
 XSIP INP BP P1D P1DB VDD VSS bsw
@@ -13,8 +13,8 @@ XSSH BP BN P2D P2DB VDD VSS bsw
 * cd2 from vcm in phi1 to a reference in phi2
 XSDP VCM DP P1D P1DB VDD VSS bsw
 XSDN VCM DN P1D P1DB VDD VSS bsw
-XDACP DP REFP REFN Y YB P2D VDD VSS dac
-XDACN DN REFP REFN YB Y P2D VDD VSS dac
+XDACP DP REFP REFN Y YB P2D VDD VSS dac_wired
+XDACN DN REFP REFN YB Y P2D VDD VSS dac_wired
 
 * shared top plates, vcmi in phi1 and the summing node in phi2
 XMTP1 TP P1 VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,22 +64,12 @@ CWDN DN VSS 10f
 CWOP OUTP VSS 40f
 CWON OUTN VSS 40f
 
-* estimated wires of the ota and switches inside
-XWXOTA XN XP OUTP OUTN XOTA.OSP XOTA.OSN XOTA.FP XOTA.FN XOTA.S XOTA.CMC VSS ota_wires
-XWXOTASOP XOTA.XSOP.bottom XOTA.XSOP.gate VSS bsw_wires
-XWXOTASON XOTA.XSON.bottom XOTA.XSON.gate VSS bsw_wires
-XWXOTASVP XOTA.XSVP.bottom XOTA.XSVP.gate VSS bsw_wires
-XWXOTASVN XOTA.XSVN.bottom XOTA.XSVN.gate VSS bsw_wires
-XWXOTASRV XOTA.XSRV.bottom XOTA.XSRV.gate VSS bsw_wires
+* estimated wires of the switches
 XWXSIP XSIP.bottom XSIP.gate VSS bsw_wires
 XWXSIN XSIN.bottom XSIN.gate VSS bsw_wires
 XWXSSH XSSH.bottom XSSH.gate VSS bsw_wires
 XWXSDP XSDP.bottom XSDP.gate VSS bsw_wires
 XWXSDN XSDN.bottom XSDN.gate VSS bsw_wires
-XWXDACPXREFP XDACP.XREFP.bottom XDACP.XREFP.gate VSS bsw_wires
-XWXDACPXREFN XDACP.XREFN.bottom XDACP.XREFN.gate VSS bsw_wires
-XWXDACNXREFP XDACN.XREFP.bottom XDACN.XREFP.gate VSS bsw_wires
-XWXDACNXREFN XDACN.XREFN.bottom XDACN.XREFN.gate VSS bsw_wires
 XWXSOUT XSOUT.bottom XSOUT.gate VSS bsw_wires
 
 .ends int2
