@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: convert check test signoff setup layout extract crossings plot sweep records datasheet
 
 # modulator on transistors at tt for one DC input
-convert: setup
+convert: setup extract
 	rm -rf build/convert
 	signoff sim signoff/papmod.toml density --corner tt --at vin=$(VIN) -j 1 --out build/convert
 	$(PYTHON) -m papmod.measure density build/convert/spec/density/tt_vin_*

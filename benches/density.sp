@@ -19,7 +19,7 @@ CBIT bit 0 20f
 .csparam cycles_c={cycles}
 .csparam vdd_c={vdd}
 .csparam stop_c={trst + (cycles + 1.5)*per}
-.save v(clk) v(rst) v(bit)
+.save v(clk) v(xdut.rsti) v(bit)
 
 .control
 set num_threads=1
@@ -27,13 +27,13 @@ set wr_singlescale
 set wr_vecnames
 tran 1n $&stop_c 0 10n
 let clk = v(clk)
-let rst = v(rst)
+let rsti = v(xdut.rsti)
 let bit = v(bit)
 let vin = 0*time + vin_c
 let vref = 0*time + vref_c
 let vdd = 0*time + vdd_c
 let cycles = 0*time + cycles_c
-wrdata density.dat clk rst bit vin vref vdd cycles
+wrdata density.dat clk rsti bit vin vref vdd cycles
 rusage time
 .endc
 .end

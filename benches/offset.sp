@@ -14,8 +14,9 @@ VIN inn_s 0 {0.9 - vin/2}
 * of each other, far under the 0.5 mV row, and 1e-4 takes two and a half times as long
 
 XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
+XRST clk rst rsti vdd 0 rstsync
 XBIAS ibias ib1 ib2 ibc vdd 0 bias
-XINT1 inp inn v1p v1n refp refn vcm vcmi y yb rst ib1 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
+XINT1 inp inn v1p v1n refp refn vcm vcmi y yb rsti ib1 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1
 * next stage as load
 .include int2_input.spice
 * y held as the reset preset leaves it
@@ -26,7 +27,7 @@ VYB yb 0 {vdd}
 .csparam settle_c={settle}
 .csparam cycles_c={cycles}
 .csparam stop_c={trst + (settle + cycles + 1.5)*per}
-.save v(clk) v(rst) v(v1p) v(v1n)
+.save v(clk) v(rsti) v(v1p) v(v1n)
 
 .control
 set num_threads=1
@@ -34,13 +35,13 @@ set wr_singlescale
 set wr_vecnames
 tran 1n $&stop_c 0 5n
 let clk = v(clk)
-let rst = v(rst)
+let rsti = v(rsti)
 let v1 = v(v1p) - v(v1n)
 let vdd = 0*time + vdd_c
 let settle = 0*time + settle_c
 let cycles = 0*time + cycles_c
 let ratio = 0*time + 0.25
-wrdata offset.dat clk rst v1 vdd settle cycles ratio
+wrdata offset.dat clk rsti v1 vdd settle cycles ratio
 rusage time
 .endc
 .end

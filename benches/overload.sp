@@ -20,7 +20,7 @@ CBIT bit 0 20f
 .csparam cycles_c={cycles}
 .csparam vdd_c={vdd}
 .csparam stop_c={trst + (cycles + 1.5)*per}
-.save v(clk) v(rst) v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+.save v(clk) v(xdut.rsti) v(bit) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 
 .control
 set num_threads=1
@@ -28,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 tran 1n $&stop_c 0 10n
 let clk = v(clk)
-let rst = v(rst)
+let rsti = v(xdut.rsti)
 let bit = v(bit)
 let v1 = v(xdut.v1p) - v(xdut.v1n)
 let v2 = v(xdut.v2p) - v(xdut.v2n)
@@ -38,7 +38,7 @@ let vref = 0*time + vref_c
 let vdd = 0*time + vdd_c
 let over = 0*time + over_c
 let cycles = 0*time + cycles_c
-wrdata overload.dat clk rst bit v1 v2 vin vover vref vdd over cycles
+wrdata overload.dat clk rsti bit v1 v2 vin vover vref vdd over cycles
 rusage time
 .endc
 .end

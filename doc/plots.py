@@ -97,8 +97,8 @@ def transfer(run, out):
                 continue
             values = printed(log)
             vin = float(re.search(r"vin_(-?[0-9.]+)", name).group(1))
-            ideal = (1 + vin / 0.8) / 2
-            points.append((vin, values["density_transistors"] - ideal, values["density_model"] - ideal))
+            error = values["signed_error"]
+            points.append((vin, error, error + values["density_diff_signed"]))
         if not points:
             raise SystemExit(f"plots: no agreement runs at {corner}")
         points.sort()

@@ -437,14 +437,14 @@ BANK = {
     "map2": ("n", 2.0, 0.15, 2, "AP", "P2", "XP"),
     "mhp1": ("n", 2.0, 0.15, 2, "HP", "P1", "NP"),
     "mhp2": ("n", 2.0, 0.15, 2, "HP", "P2", "VCMI"),
-    "mrxp": ("n", 0.5, 0.15, 1, "VCMI", "RST", "XP"),
-    "mrnp": ("n", 0.5, 0.15, 1, "VCMI", "RST", "NP"),
-    "mrap": ("n", 0.5, 0.15, 1, "VCMI", "RST", "AP"),
-    "mrhp": ("n", 0.5, 0.15, 1, "VCMI", "RST", "HP"),
+    "mrxp": ("n", 0.5, 0.15, 1, "VCMI", "RSTS", "XP"),
+    "mrnp": ("n", 0.5, 0.15, 1, "VCMI", "RSTS", "NP"),
+    "mrap": ("n", 0.5, 0.15, 1, "VCMI", "RSTS", "AP"),
+    "mrhp": ("n", 0.5, 0.15, 1, "VCMI", "RSTS", "HP"),
     "mrg1": ("p", 1.0, 0.15, 1, "VDD", "RST", "RSTSB"),
-    "mrg2": ("p", 1.0, 0.15, 1, "VDD", "P1", "RSTSB"),
+    "mrg2": ("p", 1.0, 0.15, 1, "VDD", "P2", "RSTSB"),
     "mrg3": ("n", 1.0, 0.15, 1, "RSN", "RST", "RSTSB"),
-    "mrg4": ("n", 1.0, 0.15, 1, "VSS", "P1", "RSN"),
+    "mrg4": ("n", 1.0, 0.15, 1, "VSS", "P2", "RSN"),
     "mrg5": ("p", 1.0, 0.15, 1, "VDD", "RSTSB", "RSTS"),
     "mrg6": ("n", 0.5, 0.15, 1, "VSS", "RSTSB", "RSTS"),
 }
@@ -467,8 +467,8 @@ BANK_MIDDLE = [("mrg3", "mrg1"), ("mrg4", "mrg2"), ("mrg6", "mrg5")]
 
 # XP and NP sit two tracks or more from the clocks, between quiet nets
 BANK_LEVELS = {
-    "VCMI": 0, "RST": 1, "NP": 2, "NN": 2, "TP": 3, "TN": 3, "XP": 4, "XN": 4,
-    "AP": 5, "AN": 5, "P2": 6, "HP": 7, "HN": 7, "P1": 8, "RSN": 3, "RSTSB": 5, "RSTS": 7,
+    "VCMI": 0, "RSTS": 1, "NP": 2, "NN": 2, "TP": 3, "TN": 3, "XP": 4, "XN": 4,
+    "AP": 5, "AN": 5, "P2": 6, "HP": 7, "HN": 7, "P1": 8, "RSN": 3, "RSTSB": 5, "RST": 7,
 }
 
 SIDE_NETS = {"TP": "TN", "AP": "AN", "HP": "HN", "XP": "XN", "NP": "NN"}
@@ -503,7 +503,7 @@ def switch_bank(layout):
         stubs.append((source if pin == "S" else drain, row.strip(device, pin, index) + 0.1, edge))
     side_end = max(row.cursor.values())
 
-    # reset enable in the middle, P2 dropped at its centre, quiet nets at its ends
+    # reset enable in the middle, P1 dropped at its centre, quiet nets at its ends
     row.skip("lower", to=side_end, by=0.3)
     for lower, upper in BANK_MIDDLE:
         at = max(row.cursor.values()) + 1.0
@@ -513,8 +513,8 @@ def switch_bank(layout):
         put(lower, at=at)
         put(upper, at=at)
     gates = {key: row.devices[key]["G"].cx for key in ("mrg3", "mrg4", "mrg6")}
-    stubs += [("RST", gates["mrg3"], "bottom"), ("P1", gates["mrg4"], "bottom"), ("VCMI", row.strip("mrg4", "S") - 0.1, "bottom"),
-              ("P2", x_clock, "bottom"), ("RSTSB", gates["mrg6"], "bottom"), ("RSTS", row.strip("mrg6", "D") + 0.1, "bottom")]
+    stubs += [("RST", gates["mrg3"], "bottom"), ("P2", gates["mrg4"], "bottom"), ("VCMI", row.strip("mrg4", "S") - 0.1, "bottom"),
+              ("P1", x_clock, "bottom"), ("RSTSB", gates["mrg6"], "bottom"), ("RSTS", row.strip("mrg6", "D") + 0.1, "bottom")]
     axis = snap((gates["mrg3"] - STUB / 2 + stubs[-1][1] + STUB / 2) / 2)
 
     # side n, mirrored about the middle

@@ -173,18 +173,17 @@ def read_parameters(path):
     return Loop.from_parameters(mapping)
 
 
-def simulate(loop, x, seed=1, noise=True, preset=-1, states=False):
+def simulate(loop, x, seed=1, noise=True, states=False):
     """Decisions of the modulator for input x (differential volts, one value a sample).
 
-    Both integrators start at 0 and the latch holds preset, which is applied in the first update.
+    Both integrators start at 0 and the latch holds its reset preset Y = 0 (a decision of -1), which
+    is applied in the first update.
     bits[n] is decided on v2 after update n + 1. With states, v1[n] and v2[n] are the states after
     that update, the ones bits[n] is decided on.
     """
     x = np.asarray(x, dtype=float)
     if x.ndim != 1 or not np.all(np.isfinite(x)):
         raise ValueError("input must be a one-dimensional array of finite values")
-    if preset not in (-1, 1):
-        raise ValueError(f"preset must be -1 or +1, not {preset!r}")
     count = len(x)
 
     # inputs with offset and noise
@@ -214,7 +213,7 @@ def simulate(loop, x, seed=1, noise=True, preset=-1, states=False):
     trace1 = [0.0] * count if states else None
     trace2 = [0.0] * count if states else None
     v1 = v2 = 0.0
-    y = preset
+    y = -1
     for n in range(count):
         feedback = y * vref
         target = pole1 * v1 + gain1 * (drive[n] - feedback)

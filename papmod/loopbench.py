@@ -9,11 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from model.loop import Loop, ParameterError, density, simulate
-from model.spectrum import FS, sndr_osr64_db, sndr_osr256_db
+from model.spectrum import sndr_osr64_db, sndr_osr256_db
 
 from .measure import density as density_measure
 from .measure import drift, settling
-from .measure.table import MeasureError, read_table, reset_release, sample
+from .measure.table import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -177,15 +177,6 @@ def noise_estimates(folder):
     }, noise
 
 
-def release_decision(table):
-    """Decision that the DAC applies in the first phase 2 after RST falls, read from BIT (BIT = Y)."""
-    time, vdd = table["time"], table["vdd"][0]
-    level = sample(time, table["bit"], reset_release(table) + 0.7 / FS)
-    if 0.3 * vdd < level < 0.7 * vdd:
-        raise MeasureError(f"BIT at {level:.3f} V in the first phase 2 after reset")
-    return 1 if level > vdd / 2 else -1
-
-
 def show(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
@@ -221,17 +212,18 @@ def agreement_bench(folder, vin, cycles=400):
     _, run = run_deck("density", folder, [], {"vin": vin, "cycles": cycles})
     table = read_table(run / "density.dat", density_measure.COLUMNS)
     transistor_bits = density_measure.decisions(table)
-    preset = release_decision(table)
-    model_decisions = simulate(loop, np.full(cycles, vin), noise=False, preset=preset)
+    transistor = density_measure.measure(table)
+    model_decisions = simulate(loop, np.full(cycles, vin), noise=False)
     model_bits = [int(decision > 0) for decision in model_decisions]
 
-    transistors = sum(transistor_bits) / cycles
     model = density(model_decisions)
     first = next((index for index, (a, b) in enumerate(zip(transistor_bits, model_bits)) if a != b), cycles)
     show(parameters)
-    show({"release_decision": preset, "first_different_bit": first, "density_transistors": transistors,
-          "density_model": model, "density_diff_signed": model - transistors,
-          "density_diff": abs(model - transistors)})
+    # the transistor run's own error from ideal serves the transfer row
+    show({"first_different_bit": first, "density_transistors": transistor["value"],
+          "signed_error": transistor["signed_error"], "error": transistor["error"],
+          "density_model": model, "density_diff_signed": model - transistor["value"],
+          "density_diff": abs(model - transistor["value"])})
 
 
 def main(arguments):

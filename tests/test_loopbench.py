@@ -55,25 +55,3 @@ def test_missing_capacitors_fail():
 def test_printed_figures_and_garbage():
     found = loopbench.figures("gain_db = 67.6\nphase_ns=235.7\nnoise = \nsomething else = 3 V\n")
     assert found == {"gain_db": 67.6, "phase_ns": 235.7}
-
-
-def release_table(level):
-    period = 1 / 2.048e6
-    time = [i * period / 40 for i in range(8 * 40)]
-    release = 3 * period + 20e-9
-    return {
-        "time": time,
-        "rst": [1.8 if t < release else 0.0 for t in time],
-        "bit": [level if release < t < 4 * period + 30e-9 else 0.0 for t in time],
-        "vdd": [1.8] * len(time),
-    }
-
-
-@pytest.mark.parametrize("level, decision", [(1.8, 1), (0.0, -1)])
-def test_release_decision_read_from_bit(level, decision):
-    assert loopbench.release_decision(release_table(level)) == decision
-
-
-def test_release_decision_between_levels_fails():
-    with pytest.raises(loopbench.MeasureError):
-        loopbench.release_decision(release_table(0.9))

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from papmod.measure import commonmode, density, drift, overload, power, settling, stability
-from papmod.measure.table import MeasureError, average, read_table
+from papmod.measure.table import MeasureError, average, read_table, reset_release
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 2.048e6
@@ -24,9 +24,28 @@ def clock(time, delay=0.0):
     return [1.8 if ((t - delay) % PERIOD) < PERIOD / 2 else 0.0 for t in time]
 
 
-def grid(stop, points_per_cycle=40):
+def grid(stop, points_per_cycle=40, edges=()):
+    """Time points, with each clock edge and each of edges drawn as a step two picoseconds wide."""
     count = int(stop / PERIOD * points_per_cycle)
-    return [i * stop / count for i in range(count + 1)]
+    points = {i * stop / count for i in range(count + 1)}
+    clock_edges = [k * PERIOD / 2 for k in range(int(2 * stop / PERIOD) + 2)]
+    for edge in clock_edges + list(edges):
+        if 0 < edge - 1e-12 and edge + 1e-12 < stop:
+            points.update((edge - 1e-12, edge + 1e-12))
+    return sorted(points)
+
+
+# the reset flip-flop's delay from the CLK fall
+RETIME = 0.6e-9
+
+
+def retimed(pin):
+    """Fall of the internal reset for an RST pin that falls at pin: the next CLK fall, plus the delay."""
+    return (math.floor(pin / PERIOD - 0.5) + 1.5) * PERIOD + RETIME
+
+
+def step_down(time, at):
+    return [1.8 if t < at else 0.0 for t in time]
 
 
 # table reading
@@ -65,18 +84,22 @@ def test_average_trapezoid():
 
 # density
 
-def density_table(bits, vin, release=3.2 * PERIOD):
+def density_table(bits, vin, pin=3 * PERIOD + 20e-9, blocked=0):
+    """BIT for decisions counted from the first CLK rise after the internal reset falls, blocked
+    (0 or 1) in the cycle before, and mid-rail after the last."""
+    release = retimed(pin)
     stop = release + (len(bits) + 2) * PERIOD
-    time = grid(stop, 20)
+    time = grid(stop, 20, (pin, release))
     first_rise = math.ceil(release / PERIOD) * PERIOD
     level = []
     for t in time:
         k = math.floor((t - first_rise - 50e-9) / PERIOD)
-        level.append(1.8 * bits[k] if 0 <= k < len(bits) else 0.9 if k >= len(bits) else 0.0)
+        level.append(1.8 * bits[k] if 0 <= k < len(bits) else 0.9 if k >= len(bits) else 1.8 * blocked if k == -1 else 0.0)
     return {
         "time": time,
         "clk": clock(time),
-        "rst": [1.8 if t < release else 0.0 for t in time],
+        "rst": step_down(time, pin),
+        "rsti": step_down(time, release),
         "bit": level,
         "vin": [vin] * len(time),
         "vref": [0.8] * len(time),
@@ -113,6 +136,25 @@ def test_density_counts_from_release():
     table = density_table([1] * 4 + [0] * 4, 0.0)
     table["cycles"] = [4] * len(table["time"])
     assert density.measure(read_like(table))["value"] == 1.0
+
+
+@pytest.mark.parametrize("offset, first_rise", [(-1e-9, 4 * PERIOD), (1e-9, 5 * PERIOD)])
+def test_release_read_from_the_internal_reset(offset, first_rise):
+    # The pin changes 1 ns before or after the CLK fall at 3.5 periods. After it, the analog leaves
+    # reset a period later, and the latch of the cycle between is blocked though BIT reads 1 there.
+    pin = 3.5 * PERIOD + offset
+    table = read_like(density_table([0] * 40, -0.8, pin=pin, blocked=1))
+    assert reset_release(table) == pytest.approx(first_rise - PERIOD / 2 + RETIME, abs=1e-12)
+    assert density.decision_times(table)[0][0] == pytest.approx(first_rise, abs=1e-12)
+    assert density.measure(table)["value"] == 0.0
+
+
+def test_release_from_the_pin_fails():
+    # an internal reset that does not follow a CLK fall is not one
+    table = read_like(density_table([1, 0] * 10, 0.0, pin=3.2 * PERIOD))
+    table["rsti"] = table["rst"]
+    with pytest.raises(MeasureError):
+        density.measure(table)
 
 
 def test_density_short_record_fails():
@@ -243,14 +285,14 @@ def test_settling_flat_output_fails():
 
 def drift_table(slope, settle=10, cycles=32):
     stop = (settle + cycles + 4) * PERIOD
-    time = grid(stop, 20)
-    release = 1.25 * PERIOD
+    release = retimed(1.05 * PERIOD)
+    time = grid(stop, 20, (release,))
     # held output, a staircase that moves in each phase 2
     v1 = [0.01 + slope * max(0, math.floor((t - release) / PERIOD)) for t in time]
     return {
         "time": time,
         "clk": clock(time),
-        "rst": [1.8 if t < release else 0.0 for t in time],
+        "rsti": step_down(time, release),
         "v1": v1,
         "vdd": [1.8] * len(time),
         "settle": [settle] * len(time),
@@ -389,15 +431,22 @@ def test_startup_takes_worst_magnitude(errors):
     assert figures["cm1_error_signed_mv"] == pytest.approx(errors[0] * 1e3, rel=0.02, abs=0.2)
 
 
-def reset_table(offset):
-    time = grid(5 * PERIOD)
-    release = 1.05 * PERIOD
-    p2 = [0.0 if c > 0 else 1.8 for c in clock(time)]
+def reset_table(offset, pin=1.05 * PERIOD, y=0.0, early=0.0):
+    """Summing-node common mode off by offset in the first phase 2 after the internal reset falls,
+    by early in the phase 2s before, and Y at y from the pin's fall."""
+    release = retimed(pin)
+    # phase 2 rises 13 ns after CLK falls, as from the clock generator
+    time = grid(6 * PERIOD, 40, (pin, release) + tuple((k + 0.5) * PERIOD + 13e-9 for k in range(6)))
+    p2 = [1.8 - c for c in clock(time, 13e-9)]
+    first = math.ceil(release / PERIOD) * PERIOD
     return {
         "time": time,
+        "clk": clock(time),
+        "rst": step_down(time, pin),
+        "rsti": step_down(time, release),
         "p2": p2,
-        "rst": [1.8 if t < release else 0.0 for t in time],
-        "xcm": [0.2 + (offset if t < 2 * PERIOD else 0.0) for t in time],
+        "y": [y if t >= pin else 0.0 for t in time],
+        "xcm": [0.2 + (offset if first - PERIOD / 2 < t < first else early if t < first else 0.0) for t in time],
         "vcmi": [0.2] * len(time),
         "vdd": [1.8] * len(time),
     }
@@ -410,7 +459,28 @@ def test_reset_first_phase_two(offset):
     assert figures["cm_error_signed_mv"] == pytest.approx(offset * 1e3, rel=1e-6)
 
 
+@pytest.mark.parametrize("offset, lag", [(-1e-9, 1e-9 + RETIME), (1e-9, PERIOD - 1e-9 + RETIME)])
+def test_reset_reads_the_phase_after_the_internal_release(offset, lag):
+    # the phase 2 that follows a pin edge 1 ns after a CLK fall is still in reset, and its error
+    # must not be read
+    figures = commonmode.reset(reset_table(0.02, pin=1.5 * PERIOD + offset, early=0.3))
+    assert figures["cm_error_mv"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["release_after_pin_ns"] == pytest.approx(lag * 1e9, abs=1e-3)
+
+
+@pytest.mark.parametrize("y", [0.02, 1.8])
+def test_reset_y_peak(y):
+    assert commonmode.reset(reset_table(0.0, y=y))["y_peak"] == pytest.approx(y / 1.8)
+
+
 def test_reset_without_release_fails():
+    table = reset_table(0.0)
+    table["rsti"] = [1.8] * len(table["time"])
+    with pytest.raises(MeasureError):
+        commonmode.reset(table)
+
+
+def test_reset_before_the_pin_fails():
     table = reset_table(0.0)
     table["rst"] = [1.8] * len(table["time"])
     with pytest.raises(MeasureError):

@@ -25,9 +25,9 @@ ROOT = Path(__file__).resolve().parent.parent
 A1, A2, B2, VREF = 0.25, 0.5, 0.25, 0.8
 
 
-def plain(x, preset=-1):
+def plain(x):
     v1 = v2 = 0.0
-    y = preset
+    y = -1
     bits, states1, states2 = [], [], []
     for sample in x:
         v1, v2 = v1 + A1 * (sample - y * VREF), v2 + A2 * v1 - B2 * y * VREF
@@ -76,11 +76,10 @@ def test_ideal_matches_equations_at_dc(vin):
     assert np.array_equal(v1, expected[1]) and np.array_equal(v2, expected[2])
 
 
-@pytest.mark.parametrize("preset", [-1, 1])
-def test_ideal_matches_equations_on_a_tone(preset):
+def test_ideal_matches_equations_on_a_tone():
     x = 0.4 * np.sin(2 * np.pi * 3968.75 * np.arange(8192) / FS)
-    bits, v1, v2 = simulate(Loop.ideal(), x, preset=preset, states=True)
-    expected = plain(x, preset)
+    bits, v1, v2 = simulate(Loop.ideal(), x, states=True)
+    expected = plain(x)
     assert np.array_equal(bits, expected[0])
     assert np.array_equal(v1, expected[1]) and np.array_equal(v2, expected[2])
 
@@ -88,8 +87,8 @@ def test_ideal_matches_equations_on_a_tone(preset):
 def test_first_decision_follows_the_preset():
     bits, v1, v2 = simulate(Loop.ideal(), np.zeros(4), states=True)
     assert bits[0] == 1 and v2[0] == pytest.approx(B2 * VREF) and v1[0] == pytest.approx(A1 * VREF)
-    bits, v1, v2 = simulate(Loop.ideal(), np.zeros(4), preset=1, states=True)
-    assert bits[0] == -1 and v2[0] == pytest.approx(-B2 * VREF)
+    bits, v1, v2 = simulate(Loop.ideal(), np.full(4, 0.5), states=True)
+    assert v1[0] == pytest.approx(A1 * (0.5 + VREF))
 
 
 def test_bits_are_signed_bytes():
@@ -97,11 +96,9 @@ def test_bits_are_signed_bytes():
     assert bits.dtype == np.int8 and len(bits) == 100 and set(bits.tolist()) <= {-1, 1}
 
 
-def test_bad_input_and_preset_fail():
+def test_bad_input_fails():
     with pytest.raises(ValueError):
         simulate(Loop.ideal(), np.array([0.0, math.nan]))
-    with pytest.raises(ValueError):
-        simulate(Loop.ideal(), np.zeros(4), preset=0)
 
 
 # DC densities

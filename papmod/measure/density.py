@@ -1,6 +1,6 @@
 from .table import MeasureError, crossings, read_table, reset_release, sample
 
-COLUMNS = ["time", "clk", "rst", "bit", "vin", "vref", "vdd", "cycles"]
+COLUMNS = ["time", "clk", "rsti", "bit", "vin", "vref", "vdd", "cycles"]
 
 
 def decision_times(table):

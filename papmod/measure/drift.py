@@ -1,6 +1,6 @@
 from .table import MeasureError, crossings, read_table, reset_release, sample
 
-COLUMNS = ["time", "clk", "rst", "v1", "vdd", "settle", "cycles", "ratio"]
+COLUMNS = ["time", "clk", "rsti", "v1", "vdd", "settle", "cycles", "ratio"]
 
 
 def drift_per_cycle(table):

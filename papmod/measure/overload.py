@@ -1,7 +1,7 @@
 from . import density
 from .table import MeasureError, read_table, sample
 
-COLUMNS = ["time", "clk", "rst", "bit", "v1", "v2", "vin", "vover", "vref", "vdd", "over", "cycles"]
+COLUMNS = ["time", "clk", "rsti", "bit", "v1", "v2", "vin", "vover", "vref", "vdd", "over", "cycles"]
 
 
 def recovery(bits, held):

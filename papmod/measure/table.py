@@ -47,12 +47,21 @@ def crossings(time, signal, level, rising):
     return found
 
 
+# the flip-flop that retimes RST puts the internal reset out within a nanosecond of a CLK fall
+RETIME_S = 5e-9
+
+
 def reset_release(table):
-    """Time at which RST falls through half the supply."""
-    releases = crossings(table["time"], table["rst"], table["vdd"][0] / 2, rising=False)
+    """Time at which the internal reset (rsti) falls, which must follow a CLK fall closely."""
+    time, half = table["time"], table["vdd"][0] / 2
+    releases = crossings(time, table["rsti"], half, rising=False)
     if not releases:
-        raise MeasureError("RST never falls")
-    return releases[0]
+        raise MeasureError("the internal reset never falls")
+    release = releases[0]
+    falls = [t for t in crossings(time, table["clk"], half, rising=False) if t <= release]
+    if not falls or release - falls[-1] > RETIME_S:
+        raise MeasureError(f"the internal reset falls at {release:g} s, not within {RETIME_S:g} s of a CLK fall")
+    return release
 
 
 def sample(time, signal, at):
