@@ -1,7 +1,7 @@
 papmod settling: first integrator, four running cycles, then -0.8 V against y = +1
 .include sources.spice
-* klu, as in the density bench
-.options klu
+* no klu: on int1's extraction with its reset in phase 2, klu held the step near 36 ps from the
+* start and the run took over 30 minutes, where the default solver takes under two
 .param refp_v=1.3 refn_v=0.5 trst={3*per + 20n}
 * the clock stops low after the step cycle's phase 1, so its phase 2 lasts until the end of
 * the record and the output is read where it has settled
