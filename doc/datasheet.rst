@@ -16,6 +16,7 @@ first integrator's offset reaches the output unshaped. The IP has no trim.
                   ^                 ^                        |             OSR_SEL
                   '------ Y, YB ----'------------------------'
    CLK --> clkgen --> phi1, phi1d, phi2, phi2d and complements, to every switch and the latch
+   CLK, RST --> rstsync --> internal reset of int1, int2 and comp, changed at CLK fall
    IBIAS --> bias --> ota (int1), ota (int2), comp
 
 The analog blocks are transistor circuits on sky130A's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
@@ -40,7 +41,8 @@ Pins
      - 2.048 MHz, 50% duty; high is phase 1
    * - RST
      - input
-     - active high, synchronous, changed 20 ns after a CLK rising edge
+     - active high, synchronous, sampled at CLK fall; setup 5 ns and hold 5 ns against that
+       edge
    * - OSR_SEL
      - input
      - 0 selects OSR 256, 1 selects OSR 64
@@ -106,18 +108,22 @@ decision selects and its charge goes into Ci1 (8 pF), with C4 in series with the
 that the summing node sits at a near-ideal virtual ground. The second integrator samples v1 in
 phase 1 and integrates it in phase 2.
 
-While RST is high both integrators are held at their operating point, the comparator's SR latch
-holds Y = 0 and the decimator is held. The first decision counted is the one latched at the
-first CLK rise after RST falls, and BIT is read at each CLK fall.
+RST is sampled at each CLK fall, half a period from any phase 1 rise, by a flip-flop inside the
+IP whose output resets every analog block; the decimator samples it at the same edge. It may
+change anywhere from 5 ns after one CLK fall to 5 ns before the next. While the internal reset is
+high, both integrators are held at their operating point in each phase 2 and run phase 1 as in
+conversion, the comparator's SR latch holds Y = 0 and the decimator is held. The first decision
+counted is the one latched at the CLK rise after the first CLK fall that samples RST low, and
+BIT is read at each CLK fall. RST must be high over two CLK falls before the outputs are
+defined.
 
 The decimator captures BIT at each CLK fall and maps it to +1 or -1. Three 26-bit integrators
 run at the clock rate and three combs at the word rate. The result is scaled by 1/2 at OSR 256
 and by 32 at OSR 64 and saturated to 24 bits. Each word is registered at the CLK rise that takes
 its last bit, and DRDY is high for the following CLK period. After reset, and after any change
 of OSR_SEL, the decimation count restarts and the first three words are held back, since the
-combs still hold partial sums. OSR_SEL is sampled at the CLK rise, so it should change with the
-same timing as RST. The decimator counts the bit of the first cycle with RST low, one cycle
-before the modulator's first counted decision, and that bit reaches only held-back words.
+combs still hold partial sums. OSR_SEL is sampled at the CLK rise and should change 20 ns after
+it. The decimator's first integrated bit is the modulator's first counted decision.
 
 Performance
 -----------
@@ -380,7 +386,3 @@ These stay open in ``signoff/pending``:
   -40 C crossings;
 - the CPU time: the 400-cycle runs take 1.4 to 1.9 s of one core a cycle against 1 s, and the
   whole of CI takes 53 minutes on 8 cores against 30 minutes.
-
-The comparator's arm node was seen to lose its level at the first clock edge after reset in one
-run at the loose tolerance of the 400-cycle benches, which moves the first decision by one. It
-was not seen at finer steps, and it was not checked at every corner (design failures).

@@ -7,7 +7,9 @@ test or run that covers it. Rows R1 to R10 are the first review. Row S1 is a cas
 review of the plan, checked against the circuits as built. Rows B1 to B3 are faults of the same
 kind found while the first circuits were simulated, kept here because they changed the plan. Rows
 C1 to C9 are the review of the work on corners, mismatch and the drawn first integrator. Rows D1 to
-D3 are faults found while the model and the decimator were built.
+D3 are faults found while the model and the decimator were built. Rows E1 to E12 are the review of
+the landed design, read from its circuits, layout, benches and CI runs; E1, E7 and E11 are taken
+here, and the others wait for the work that answers them.
 
 The state column reads *covered* when the named bench runs in CI at every corner and holds its
 row, and *pending* when the figure is measured but listed in ``signoff/pending`` with its reason.
@@ -73,10 +75,9 @@ loads set from that extraction.
      - RST presets the SR latch to Y = 0. Each reference gate is enabled by Y and not YB (or YB
        and not Y) with phi2d, through inverters that trip well below mid-rail, so a metastable
        latch closes neither.
-     - ``density`` and ``transfer`` count from the first decision after release, ``transfer``
-       includes 0.05 V. The ``agreement`` bench reads Y in the first phase 2 after release from
-       the transistor run and gives the model that decision (see the design failure on the
-       comparator's arm node).
+     - ``density`` and ``agreement`` count from the first decision after the internal reset
+       falls, and ``agreement`` includes 0.05 V. The ``reset`` bench holds Y low through the first
+       phase 2 after release (row E1).
      - covered
    * - R7
      - A signed figure read by a lone-max row passes by being negative.
@@ -232,12 +233,11 @@ loads set from that extraction.
        clock edge of the release cycle, so Y left reset as 1 and the first integration used the
        other reference. A model started from the preset then differs in its first decisions.
      - minor
-     - The agreement bench reads Y in the first phase 2 after release from each transistor run
-       and starts the model from it. The comparator is unchanged, since the event was not seen
-       at 2 ns steps.
-     - ``agreement`` prints ``release_decision``: +1 in one run of the last ``.ci/run`` and -1
-       in the others. The arm node's margin at every corner at fine steps was not checked.
-     - covered for the agreement
+     - At first the agreement bench gave the model the transistor run's first decision. The
+       cause is the race of row E1, and its fix replaced that reading: the model starts from the
+       preset Y = 0.
+     - As E1.
+     - covered
    * - D2
      - The settling step kicks the output the wrong way through Ci1 before it slews back, so a
        slew rate read from where the output first leaves reads 578 V/us and the model sees no
@@ -254,4 +254,40 @@ loads set from that extraction.
      - serious for the fault
      - The loop bench runs a refused step again with a 6 us phase.
      - The Cs1 fault in CI; with the patch at ss_cold the model gave 54.0 dB.
+     - covered
+   * - E1
+     - The comparator blocks the release cycle's decision only if phase 1 rises before RST falls:
+       18.8 ns from CLK at ss_cold against RST at 20 ns, a 1.2 ns margin, and a 400-cycle run at
+       tt left reset with Y = 1. Retimed on CLK fall, a reset row or a decision count timed from
+       the pin reads a cycle that is still in reset.
+     - serious
+     - ``rstsync``, a flip-flop of transistors, samples the pin at each CLK fall and drives every
+       internal reset. The pin has 5 ns of setup and hold against that fall. The integrators
+       hold their reset in phase 2 only, so a release late in phase 1 moves no switch. Every
+       measurement counts from the internal reset, which must follow a CLK fall within 5 ns.
+       The decimator samples RST at the same fall. The model starts from Y = 0.
+     - Project rows ``reset_cm`` and ``reset_y`` at every corner at 0.5 ns steps, with the pin at
+       the earliest, nominal and latest times of its window; ``rstsync_setup`` and
+       ``rstsync_hold`` on the flip-flop; known-answer tests of the release reading with the pin
+       1 ns before and after a CLK fall (``tests/test_measure.py``); the decimator's benches at
+       the three pin times.
+     - covered
+   * - E7
+     - The OTA with its estimated loads is written six times, int1's phase-2 load twice with
+       different unit subcircuits, and the clock period four ways, so a change of the OTA must be
+       copied by hand.
+     - minor
+     - ``ota_wired`` and ``dac_wired`` in ``blocks/wires.spice``, int1 seen from its OTA in
+       ``benches/int1_loads.spice``, the MIM units in ``benches/capacitors.spice`` and the period
+       in ``benches/clock.spice``, each included where it is used.
+     - The stability, ota, clkgen, comp, switches, reset and model benches at tt before and
+       after: every figure the same, the largest change 1.4e-7 of one intermediate margin.
+     - covered
+   * - E11
+     - In a fresh clone with HOME empty ``make convert``, the README's first command, stopped at
+       once, because it depended on the set-up and not on the extraction its bench simulates.
+     - minor
+     - ``make convert`` depends on ``make extract``, like every other target that simulates
+       int1.
+     - The README's commands run in a fresh clone with HOME empty (README, Tools and set-up).
      - covered

@@ -247,13 +247,61 @@ Comparator armed in the release cycle of the 400-cycle runs
 In the density deck at tt and 0.05 V (``trtol=20``, 10 ns steps) the comparator's arm node fell
 from 1.8 V to 0.1 V at the CLK rise of the release cycle. The latch then fired on v2 = 0, and Y
 rose as RST fell, so the first integration after reset used Y = 1 and not the preset Y = 0. The
-same modulator with 2 ns steps, at the default tolerance and at ``trtol=20``, kept the arm node
-high and Y low through the release cycle. The model's first bits matched the transistors for
-eight decisions only once its first update used Y = 1. No circuit fault has been shown, since
-only the loose step moved the node, and the comparator was not changed. Instead, the agreement
-bench reads Y in the first phase 2 after release from each transistor run and gives the model the
-same decision, and prints it as ``release_decision``. Whether the arm node holds at the P1 edge
-with margin at every corner was not checked at fine steps.
+arm node samples RST while phase 1 is low, so the latch is blocked in the release cycle only if
+phase 1 rises before RST falls. RST fell 20 ns after the CLK rise and phase 1 rose 13.5 ns after
+it at tt and 18.8 ns at ss_cold, a margin of 1.2 to 1.6 ns there. The agreement bench at first
+read Y in the first phase 2 after release from each transistor run and gave the model that
+decision.
+
+RST is now retimed inside the IP. The flip-flop ``rstsync`` samples the pin at each CLK fall, half
+a period from any phase 1 rise, and drives every internal reset, so the arm node sees the
+internal reset change about 0.9 ns after a CLK fall and some 240 ns before the next phase 1 rise.
+The reset bench holds Y under a quarter of the supply from the pin's fall to the end of the first
+phase 2 after release, at 0.5 ns steps, with the pin at the earliest, nominal and latest times of
+its window. The model starts from the preset Y = 0 and the agreement bench no longer reads the
+first decision.
+
+Summing node off in the first phase 2 after a late release
+----------------------------------------------------------
+With the internal reset falling at a CLK fall, the integrators left reset about 4 ns before phase
+1 ended. Their reset shorted the outputs and held the OTA inputs in phase 1, so the output short's
+injection and the start of the auto-zero came in those last nanoseconds, the CMFB could not settle
+them before phase 1 ended, and the first phase 2 began with the outputs off their common mode.
+The summing-node common mode then read 52.3 mV at ff_hot on the extracted int1 (36.5 mV on the
+schematic), over the 50 mV row, against 33.2 mV with the old release in mid phase 1. Both
+integrators now hold their reset only in phase 2 of each reset cycle: the summing nodes, the OTA
+inputs and the capacitor plates at VCMI and the outputs shorted. Phase 1 of every reset cycle runs
+as in conversion, with the auto-zero of int1 and the CMFB's sampling, so the release itself moves
+no switch. The row reads 29.0, 35.6 and 25.1 mV at tt, ss_cold and ff_hot, extracted
+(``signoff sim signoff/papmod.toml reset``). In int1's drawn switch bank the four pairs of reset
+devices moved from RST to the phase-2 reset, the reset NAND took P2 for P1, and the two enables
+swapped tracks, which moved the extracted nominal offset at tt from +0.028 to -0.022 mV (the
+offset bench, ``--samples 0``); the schematic's is 0.4 uV either way.
+
+Solver stalled on the settling bench
+------------------------------------
+After that change the settling bench at tt, 125 C ran for over 30 minutes on the extracted int1,
+with KLU holding its steps near 36 ps from the first nanosecond. The schematic, the earlier
+extraction and int1 alone (``signoff/int1.toml``) ran in one to two minutes. The default solver ran
+the same deck in 100 s with 166.5 ns against the earlier 166.2 ns, so the settling bench no longer
+uses KLU. The agreement bench, which runs the settling deck first, had stopped at its 30-minute
+limit for the same reason.
+
+Reset flip-flop bench stopped at its end time
+---------------------------------------------
+The bisection of the flip-flop's setup and hold ran each probe with 20 ps steps to a stop time on
+the same grid as the source corners. Some probes ended with "timestep too small" at the stop time,
+after the whole record had been written, because the accumulated time landed a rounding error short
+of the last breakpoint. The bench steps at 21 ps, and 320 probes over the window ran without it.
+
+Decimator counted the reset preset
+----------------------------------
+The decimator sampled RST at CLK rise and integrated the bit read at the CLK fall of the first cycle
+with RST low. That bit is the comparator's preset, one cycle before the modulator's first counted
+decision. It reached only held-back words but moved every word boundary one cycle against the
+analog. The decimator now samples RST at CLK fall, as the analog does, and counts a bit only when
+RST was sampled low one fall earlier; known-answer tests release reset at both ends and the middle
+of the pin's window.
 
 Model fault voided at ss_cold
 -----------------------------

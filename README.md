@@ -17,6 +17,7 @@ REFP,REFN --> dac --'           dac --'                   |             ^
                ^                 ^                        |             OSR_SEL
                '------ Y, YB ----'------------------------'
 CLK --> clkgen --> phi1, phi1d, phi2, phi2d and complements, to every switch and the latch
+CLK, RST --> rstsync --> internal reset of int1, int2 and comp, changed at CLK fall
 IBIAS --> bias --> ota (int1), ota (int2), comp       VCM 0.9 V, output common mode
                                                       VCMI 0.2 V, virtual-ground common mode
 ```
@@ -118,7 +119,7 @@ temperature outside these corners are recorded in the document Crossings.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK | input | 2.048 MHz, 50% duty, high is phase 1 |
-| RST | input | active high, synchronous, changed 20 ns after a CLK rising edge |
+| RST | input | active high, synchronous, sampled at CLK fall with 5 ns setup and 5 ns hold; the benches change it 20 ns after a CLK rise |
 | INP, INN | analog input | ±0.8 V differential full scale at 0.9 V common mode |
 | REFP, REFN | analog input | 1.3 V and 0.5 V |
 | VCM | analog input | 0.9 V, output common mode of both OTAs |
@@ -129,10 +130,14 @@ temperature outside these corners are recorded in the document Crossings.
 | DOUT[23:0] | output | two's complement word, ±2^23 at ±full scale, saturating |
 | DRDY | output | high for one CLK period per word |
 
-While RST is high, both integrators are held at their operating point and the comparator's SR
-latch holds Y = 0. The first decision counted is the one latched at the first CLK rise after RST
-falls. The decimator captures BIT at CLK fall, and after reset or a change of OSR_SEL it holds
-back its first three words.
+The flip-flop `rstsync` samples RST at each CLK fall, half a period from any phase 1 rise, and
+its output is the internal reset of every analog block. While it is high, both integrators are
+held at their operating point in each phase 2 and run phase 1 as in conversion, so the first
+integrator's auto-zero and both CMFB loops have settled when reset ends, and the comparator's SR
+latch holds Y = 0. The first decision counted is the one latched at the CLK rise after the first
+CLK fall that samples RST low. The decimator samples RST at the same CLK fall and captures BIT at
+CLK fall, and after reset or a change of OSR_SEL it holds back its first three words. RST must be
+high over two CLK falls before the outputs are defined.
 
 ## Tools and set-up
 
@@ -172,20 +177,21 @@ ngspice's analysis time of one run in the last `.ci/run`, eight runs in parallel
 
 | bench | circuit and stimulus | figures | core time a run |
 |---|---|---|---|
-| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` | error, value, code | 697 to 813 s (1.7 to 2.0 s a cycle) |
-| `offset` | int1, clkgen, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 21 to 41 s |
+| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` counted from the internal reset | error, value, code | 697 to 813 s (1.7 to 2.0 s a cycle) |
+| `offset` | int1, clkgen, rstsync, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 21 to 41 s |
 | `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, tau_ns, slew_v_per_us, step_gain | 77 to 101 s |
 | `settling` in `signoff/int1.toml` | the same step on int1 alone, phases and bias current from the bench | t_settle_ns, step_gain | about 60 to 80 s |
 | `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 260 s |
 | `stability` | each schematic OTA in each phase's network, Middlebrook double injection | pm_int1_deg, pm_int2_deg, pm_cm_deg | seconds |
 | `startup` | whole modulator, supply and IBIAS ramp over 10 us, no reset | cm_error_mv | 153 to 225 s |
-| `reset` | whole modulator, full-scale input, first phase 2 after RST | cm_error_mv | 22 to 23 s |
+| `reset` | whole modulator, full-scale input, the RST pin at the start, middle and end of its window, 0.5 ns steps to the end of the first phase 2 after the internal reset falls | cm_error_mv, y_peak, release_after_pin_ns | 22 to 23 s |
+| `rstsync` | the reset flip-flop into its load on a 50 ns clock, setup and hold bisected at 21 ps steps | setup_ns, hold_ns, delay_ns | seconds |
 | `comp` | comparator with phase 1 from the bench, trip points by bisection | offset, hysteresis, decision time, power | seconds |
 | `switches` | every switch kind with its load, gear at 0.02 ns steps | resistances, stress | about 90 s |
 | `clkgen`, `ota` | one block with its load | the block budgets | seconds |
 | `noise` | Cs1 and Cs2 sampling through their switches, int1's OTA closed around its phase-2 capacitors, `.noise` integrated from 1 kHz | sampled and summing-node noise, estimates | seconds |
 | `model` (command) | `clkgen`, `ota`, `settling`, `offset`, `comp` and `noise` at the corner, capacitor ratios from the netlists, then the model | every parameter, sndr_osr256_db, sndr_osr64_db | 2 to 3 min |
-| `agreement` (command) | `clkgen`, `ota`, `settling` and `comp`, then the `density` deck at `SIGNOFF_VIN` and the model from the same reset | density_diff and both densities | 10 to 15 min |
+| `agreement` (command) | `clkgen`, `ota`, `settling` and `comp`, then the `density` deck at `SIGNOFF_VIN` and the model from the same reset | error (the `transfer` row at tt), density_diff and both densities | 10 to 15 min |
 | `sinc3`, `sinc3_reset` (commands) | Icarus testbenches against the reference decimator | failures, words_checked, unknown_bits | 3 s |
 | `sinc3_flow` (command) | `flow/run.py`: the stock ORFS flow on sky130hd, then timing at both corners | violations, slacks | 152 s on 2 cores |
 | `overload` (`records/papmod.toml`) | whole modulator, 1.1 times full scale for 100 cycles, then 0.4 V for 300 | recovery_cycles, peaks | about 15 min, not in CI |
@@ -240,16 +246,22 @@ datasheet shows.
 
 ## Decimator
 
-`rtl/sinc3.sv` captures BIT on CLK fall, integrates it as +1 or -1 in three 26-bit modular
-integrators, and runs three combs at the word rate. The word is scaled by 1/2 (OSR 256) or 32
+`rtl/sinc3.sv` samples RST and BIT at CLK fall, as the modulator samples RST. A bit is counted
+when RST was sampled low at the fall before the one that reads it, so the bit read at the fall
+that releases reset, the comparator's preset, is dropped, and the bit read at the fall that first
+samples RST high is still a decision. OSR_SEL is sampled at CLK rise. The counted bits are
+integrated as +1 or -1 in three 26-bit modular integrators, and three combs run at the word
+rate. The word is scaled by 1/2 (OSR 256) or 32
 (OSR 64), saturated to 24 bits and registered at the CLK rise that takes its last bit, with DRDY
 high for the next CLK period. After reset, or a change of OSR_SEL, the count restarts and three
 words are held back. The testbench (`decimator/bench.py`, `rtl/sinc3_tb.sv`) compares every word
 and its cycle with a reference decimator in unbounded Python integers, on bitstreams of the model
 at both OSRs, runs of all ones and all zeros across OSR_SEL changes, random streams and resets in
-mid-word. The reset test drives every input unknown until reset and counts unknown output bits.
+mid-word, with RST changed 5 ns after a CLK fall, 20 ns after a CLK rise and 5 ns before a CLK
+fall. The reset test drives every input unknown until reset and counts unknown output bits.
 `flow/run.py` takes the design through the stock OpenROAD flow on sky130hd with CORNERS = slow
-fast and a 5% derate, 216 x 216 um at 34% utilisation.
+fast and a 5% derate, 216 x 216 um at 34% utilisation, and reports the setup and hold slack of
+every path from RST, which must be captured at CLK fall.
 
 ## Layout
 
@@ -272,8 +284,8 @@ the lower channel under a ground track.
 
 | folder | contents |
 |---|---|
-| `blocks/` | one SPICE subcircuit a block; `dsm2.spice` wires the modulator; `wires.spice` holds the wire loads of the drawn blocks' schematic instances |
-| `benches/` | ngspice decks, one a bench; `pins.spice` holds the drive of the supply, reference, input and reset pins and `sources.spice` adds the bias current and the clock, `int2_input.spice` the load of int1, `settling_step.spice` the step of both settling benches |
+| `blocks/` | one SPICE subcircuit a block; `dsm2.spice` wires the modulator; `wires.spice` holds the wire loads of the drawn blocks' schematic instances, and the OTA and DAC with their loads (`ota_wired`, `dac_wired`) |
+| `benches/` | ngspice decks, one a bench; `clock.spice` holds the clock period, `pins.spice` the drive of the supply, reference, input and reset pins and `sources.spice` adds the bias current and the clock, `int2_input.spice` the load of int1, `int1_loads.spice` int1 seen from its OTA in each phase, `capacitors.spice` the MIM units, `settling_step.spice` the step of both settling benches |
 | `layout/` | the layout scripts of int1 and its parts, and the picture renderer |
 | `papmod/measure/` | the scripts that turn simulator output into figures |
 | `papmod/reduce.py` | merges the fingers of each transistor in the extracted netlist |
