@@ -161,8 +161,6 @@ def main():
     run(make, log, "the flow")
     run(make + ["run", f"RUN_SCRIPT={FLOW_DIR / 'slack.tcl'}", "RUN_LOG_NAME_STEM=6_corner_slack"],
         log, "timing of the routed design")
-    run(make + ["run", f"RUN_SCRIPT={FLOW_DIR / 'reset_slack.tcl'}", "RUN_LOG_NAME_STEM=6_reset_slack"],
-        log, "timing of RST")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic() - start
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

@@ -19,3 +19,21 @@ foreach corner $::env(CORNERS) {
     puts $out "$corner hold [format %.4f [worst_slack -min -corner $corner]]"
 }
 close $out
+
+report_checks -from [get_ports RST] -path_delay max -corner slow -format full_clock_expanded -digits 4
+report_checks -from [get_ports RST] -path_delay min -corner fast -format full_clock_expanded -digits 4
+
+# every register that RST reaches, with the clock edge that captures it
+set out [open $::env(REPORTS_DIR)/6_reset_slack.rpt w]
+foreach corner $::env(CORNERS) {
+    foreach {check side} {setup max hold min} {
+        set ends [find_timing_paths -from [get_ports RST] -path_delay $side -corner $corner \
+                      -group_path_count 100 -endpoint_path_count 1 -unique_paths_to_endpoint]
+        foreach end $ends {
+            set edge [expr {[[$end target_clk_edge] transition] eq "v" ? "fall" : "rise"}]
+            set slack [sta::time_sta_ui [$end slack]]
+            puts $out "$corner $check [get_full_name [$end pin]] $edge [format %.4f $slack]"
+        }
+    }
+}
+close $out
