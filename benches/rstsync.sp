@@ -1,14 +1,15 @@
 rstsync setup and hold of the RST pin against the CLK fall, by bisection
-* setup and hold do not depend on the period, and a 50 ns clock keeps fine steps cheap
-.param per=50n
+* setup and hold do not depend on the clock period, and a 50 ns clock of its own keeps fine
+* steps cheap
+.param tclk=50n
 
 * the pin's edge, in its 50% time after the second CLK fall, and its direction
 .param shift=0 rising=1
 .param before={vdd*(1 - rising)} after={vdd*rising}
-VRESET reset_s 0 pwl(0 {before} {1.5*per + shift} {before} {1.5*per + shift + 1n} {after})
+VRESET reset_s 0 pwl(0 {before} {1.5*tclk + shift} {before} {1.5*tclk + shift + 1n} {after})
 RRESET reset_s reset 50
 
-VCLK clk_s 0 pulse(0 {vdd} 0 1n 1n {per/2 - 1n} {per})
+VCLK clk_s 0 pulse(0 {vdd} 0 1n 1n {tclk/2 - 1n} {tclk})
 RCLK clk_s clk 50
 
 Vsupply vdd 0 {vdd}
@@ -16,21 +17,20 @@ XDUT clk reset rsti vdd 0 rstsync
 * gates of the reset devices in int1, int2 and the comparator, and the net across the modulator
 CRSTI rsti 0 60f
 
-
-.csparam per_c={per}
+.csparam tclk_c={tclk}
 .csparam supply={vdd}
 
 * An edge is taken at the second CLK fall when the output is within 10% of its new level 5 ns
-* after that fall. An edge is left to the third fall when the output stays within 10% of its old
-* level until then. Each limit is bisected to 10 ps. The step is 21 ps and not 20 ps, because
+* after that fall. An edge is left to the next fall when the output stays within 10% of its old
+* level for 20 ns after it. Each limit is bisected to 10 ps. The step is 21 ps and not 20 ps, because
 * uniform steps that reach a source corner exactly in rounding stopped runs with a vanishing step.
 .control
 set num_threads=1
 save v(clk) v(rsti)
-let fall = 1.5*per_c + 0.5e-9
+let fall = 1.5*tclk_c + 0.5e-9
 let settle_at = fall + 5e-9
 let stop_at = fall + 20e-9
-let after_first = 0.5*per_c + 20e-9
+let after_first = 0.5*tclk_c + 20e-9
 let half = supply/2
 let low = 0.1*supply
 let high = 0.9*supply

@@ -132,7 +132,8 @@ Every figure is from ``signoff run signoff/papmod.toml`` in the last ``.ci/run``
 its column: tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and -40 C with passives high, and ff_hot
 is ff, 1.98 V and 125 C with passives low. A figure of one column only is judged at that corner
 (power at tt, as the specification states it) or at no corner (the decimator's rows). The
-decimator's slacks are the worse of the flow's slow and fast libraries.
+decimator's slacks are the worse of the flow's slow and fast libraries. Its setup slack is the
+path from RST at the slow library, which the pin's 5 ns of setup before the CLK fall bounds.
 
 .. list-table::
    :header-rows: 1
@@ -146,9 +147,9 @@ decimator's slacks are the worse of the flow's slow and fast libraries.
      - Source
    * - Input-referred offset, mean -/+ 3 sigma of 30 mismatch samples
      - within ±0.5 mV
-     - -0.132, +0.160 mV
-     - -0.105, +0.128 mV
-     - -0.119, +0.168 mV
+     - -0.150, +0.114 mV
+     - -0.115, +0.075 mV
+     - -0.173, +0.109 mV
      - extracted int1
    * - Offset, stretch
      - within ±0.2 mV
@@ -160,9 +161,9 @@ decimator's slacks are the worse of the flow's slow and fast libraries.
      - at most 0.01
      - 0
      - 0
-     - 0
+     - 0.0025
      - transistors, int1 extracted
-   * - Bit density error at -0.6, -0.3, 0.05, 0.3, 0.6 V
+   * - Bit density error at -0.6, -0.3, 0.05, 0.3, 0.6 V, the agreement bench's runs
      - at most 0.01
      - 0.0025, 0.0025, 0.00125, 0, 0
      -
@@ -170,21 +171,21 @@ decimator's slacks are the worse of the flow's slow and fast libraries.
      - transistors, int1 extracted
    * - First integrator settling to 0.1% at -40 C and 125 C
      - at most 200 ns
-     - 158.5, 166.2 ns
-     - 184.5, 192.9 ns
-     - 137.3, 144.2 ns
+     - 158.4, 166.5 ns
+     - 184.4, 193.3 ns
+     - 137.2, 144.3 ns
      - extracted int1
    * - Step gain of the first integrator at -40 C and 125 C (Cs1/Ci1)
      - 0.245 to 0.255
-     - 0.2534, 0.2535
-     - 0.2525, 0.2527
-     - 0.2542, 0.2544
+     - 0.2532, 0.2534
+     - 0.2523, 0.2525
+     - 0.2541, 0.2542
      - extracted int1
    * - SNDR at OSR 256, -6 dBFS, 1 kHz
      - at least 84 dB
-     - 89.7 dB
-     - 90.9 dB
-     - 88.1 dB
+     - 89.5 dB
+     - 91.0 dB
+     - 88.0 dB
      - model
    * - SNDR at OSR 256, stretch
      - at least 90 dB
@@ -194,9 +195,9 @@ decimator's slacks are the worse of the flow's slow and fast libraries.
      - model
    * - SNDR at OSR 64, -6 dBFS, 4 kHz
      - at least 66 dB
-     - 69.5 dB
-     - 69.9 dB
-     - 68.9 dB
+     - 69.3 dB
+     - 69.7 dB
+     - 69.2 dB
      - model
    * - Model against transistors, density at five DC inputs (largest)
      - at most 0.008
@@ -230,9 +231,9 @@ decimator's slacks are the worse of the flow's slow and fast libraries.
      - schematic OTA
    * - Output common-mode error 50 us after the supply ramp
      - at most 20 mV
-     - 2.3 mV
-     - 2.6 mV
-     - 7.3 mV
+     - 1.0 mV
+     - 2.5 mV
+     - 7.2 mV
      - transistors, int1 extracted
    * - Decimator words differing from the reference
      - 0
@@ -242,7 +243,7 @@ decimator's slacks are the worse of the flow's slow and fast libraries.
      - RTL in Icarus
    * - Decimator words compared
      - at least 500
-     - 734
+     - 752
      -
      -
      - RTL in Icarus
@@ -260,7 +261,7 @@ decimator's slacks are the worse of the flow's slow and fast libraries.
      - OpenROAD flow
    * - Worst setup and hold slack, slow and fast, 5% derate
      - at least 0 ns
-     - 193.43, 0.256 ns
+     - 4.37, 0.164 ns
      -
      -
      - OpenROAD flow

@@ -28,7 +28,7 @@ transfer function is (1 - z^-1)^2.
 ## Results
 
 Every figure below comes from the last run of `.ci/run` (`make check`) in a fresh clone with HOME
-empty on 2026-12-23, at the corner of its column (the commit it ran on and what changed after it
+empty on 2026-12-24, at the corner of its column (the commit it ran on and what changed after it
 are under Benches). tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and
 -40 C, and ff_hot is ff, 1.98 V and 125 C. Rows on int1 and on the whole modulator simulate int1's
 capacitance-only extraction (Magic, with each transistor's fingers merged, `make extract`); every
@@ -38,22 +38,22 @@ the schematic OTA in each phase's network.
 
 | figure (row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| bit density error from ideal at +0.4 V, 400 cycles from reset (`density`) | at most 0.01 | 0 | 0 | 0 |
-| bit density error at -0.6, -0.3, 0.05, 0.3 and 0.6 V (`transfer`) | at most 0.01 | 0.0025, 0.0025, 0.00125, 0, 0 | | |
-| input offset, mean -3 sigma and mean +3 sigma of 30 mismatch samples, extracted (`offset`) | within ±0.5 mV | -0.132, +0.160 mV | -0.105, +0.128 mV | -0.119, +0.168 mV |
-| offset bench reading a 2 mV input (`offset_known`) | 1.9 to 2.1 mV | 2.027 mV | 2.023 mV | 2.027 mV |
-| first integrator settling to 0.1% at -40 C and 125 C, extracted (`settling`) | at most 200 ns | 158.5, 166.2 ns | 184.5, 192.9 ns | 137.3, 144.2 ns |
-| the same, int1 alone with bench phases (`settling_alone`, `signoff/int1.toml`) | at most 200 ns | 164.6, 171.1 ns | 188.2, 196.2 ns | 144.8, 150.1 ns |
-| step gain at -40 C and 125 C (`step_gain`) | 0.245 to 0.255 | 0.2534, 0.2535 | 0.2525, 0.2527 | 0.2542, 0.2544 |
+| bit density error from ideal at +0.4 V, 400 cycles from reset (`density`) | at most 0.01 | 0 | 0 | 0.0025 |
+| bit density error at -0.6, -0.3, 0.05, 0.3 and 0.6 V, from the agreement bench's transistor runs (`transfer`) | at most 0.01 | 0.0025, 0.0025, 0.00125, 0, 0 | | |
+| input offset, mean -3 sigma and mean +3 sigma of 30 mismatch samples, extracted (`offset`) | within ±0.5 mV | -0.150, +0.114 mV | -0.115, +0.075 mV | -0.173, +0.109 mV |
+| offset bench reading a 2 mV input (`offset_known`) | 1.9 to 2.1 mV | 1.977 mV | 1.973 mV | 1.962 mV |
+| first integrator settling to 0.1% at -40 C and 125 C, extracted (`settling`) | at most 200 ns | 158.4, 166.5 ns | 184.4, 193.3 ns | 137.2, 144.3 ns |
+| the same, int1 alone with bench phases (`settling_alone`, `signoff/int1.toml`) | at most 200 ns | 164.5, 171.3 ns | 188.0, 196.5 ns | 144.7, 150.2 ns |
+| step gain at -40 C and 125 C (`step_gain`) | 0.245 to 0.255 | 0.2532, 0.2534 | 0.2523, 0.2525 | 0.2541, 0.2542 |
 | power of the analog core, clock generator and bias at -6 dBFS (`power`) | at most 1.3 mW | 0.538 mW | | |
 | phase margin, int1, int2 and common mode, schematic OTA (`stability_int1`, `_int2`, `_cm`) | at least 60, 60, 45 deg | 86.1, 70.9, 69.2 | 86.8, 69.8, 69.4 | 85.3, 70.0, 68.9 |
-| output common-mode error 50 us after the supply ramp (`startup`) | at most 20 mV | 2.3 mV | 2.6 mV | 7.3 mV |
-| SNDR at OSR 256, -6 dBFS, 1 kHz, model (`sndr_osr256`) | at least 84 dB | 89.7 dB | 90.9 dB | 88.1 dB |
-| SNDR at OSR 64, -6 dBFS, 4 kHz, model (`sndr_osr64`) | at least 66 dB | 69.5 dB | 69.9 dB | 68.9 dB |
+| output common-mode error 50 us after the supply ramp (`startup`) | at most 20 mV | 1.0 mV | 2.5 mV | 7.2 mV |
+| SNDR at OSR 256, -6 dBFS, 1 kHz, model (`sndr_osr256`) | at least 84 dB | 89.5 dB | 91.0 dB | 88.0 dB |
+| SNDR at OSR 64, -6 dBFS, 4 kHz, model (`sndr_osr64`) | at least 66 dB | 69.3 dB | 69.7 dB | 69.2 dB |
 | model against transistors, density over 400 cycles at -0.6, -0.3, 0.05, 0.3 and 0.6 V (`agreement`) | at most 0.008 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0.0025, 0, 0.0025, 0 |
-| decimator words differing from the reference, words compared (`sinc3_bench`, `sinc3_words`) | 0, at least 500 | 0, 734 | | |
+| decimator words differing from the reference, words compared (`sinc3_bench`, `sinc3_words`) | 0, at least 500 | 0, 752 | | |
 | unknown output bits after reset in Icarus (`sinc3_reset`) | 0 | 0 | | |
-| routing and antenna violations, worst setup and hold slack at slow and fast with 5% derate (`sinc3_route`, `_setup`, `_hold`) | 0, at least 0, at least 0 | 0, 193.43 ns, 0.256 ns | | |
+| routing and antenna violations, worst setup and hold slack at slow and fast with 5% derate (`sinc3_route`, `_setup`, `_hold`) | 0, at least 0, at least 0 | 0, 4.37 ns, 0.164 ns | | |
 
 The stretch offset row (within ±0.2 mV) is met on the extraction. The stretch SNDR row (90 dB at
 OSR 256) is met at ss_cold only; it is printed and gates nothing, and would need Cs1 and C4 of
@@ -67,7 +67,10 @@ every corner, and the planted layout fault (one Cs1 unit on the wrong plate) cau
 ### Schematic against extraction
 
 The schematic figures are from `signoff sim signoff/papmod.toml offset settling --schematic` on
-the same day, with the same benches; the extracted ones are from the run above.
+2026-12-23 and the extracted ones from that day's `.ci/run`, before int1's reset moved to phase 2.
+That change moved the extracted offset's mean by about -50 uV and its settling by under 0.5 ns
+(Design failures, Summing node off in the first phase 2 after a late release); the extracted
+figures of the layout as it stands are in the table above.
 
 | figure | corner | schematic | extracted | difference |
 |---|---|---|---|---|
@@ -105,7 +108,9 @@ The block budgets are project rows, run by the same `make check`:
 | virtual-ground NMOS at VCMI (`switch_vg`) | at most 1 kOhm | 461 Ohm | 504 Ohm | 472 Ohm |
 | REFP and REFN gates at their reference and at 0.9 V (`switch_refp`, `_refn`) | at most 1 kOhm | 344, 344 Ohm | 397, 385 Ohm | 331, 331 Ohm |
 | worst voltage across any bsw device over a cycle (`switch_stress`) | at most 2.0 V | 1.88 V | 1.94 V | 2.02 V, missed |
-| summing-node common mode in the first phase 2 after reset (`reset_cm`) | within 50 mV | 34.6 mV | 34.2 mV | 33.2 mV |
+| summing-node common mode in the first phase 2 after the internal reset, worst of the pin's three times (`reset_cm`) | within 50 mV | 29.1 mV | 35.3 mV | 25.0 mV |
+| highest Y over VDD from the pin's fall to the end of that phase 2, worst of the three times (`reset_y`) | at most 0.25 | 0.059 | 0.051 | 0.063 |
+| reset flip-flop setup and hold against the CLK fall (`rstsync_setup`, `_hold`) | at most 5 ns each | 0.07, 0.00 ns | 0.18, 0.04 ns | 0.01, 0.00 ns |
 
 The comparator's offset row samples at tt. A separate run at all three corners (`signoff sim
 signoff/papmod.toml comp`, before its sampled row was limited to tt) gave -3.9 to +4.9 mV, the
@@ -163,7 +168,10 @@ not there. `make datasheet` installs matplotlib.
 | `make records` | the transistor records behind the datasheet's plots (overload and recovery at tt, the settling step at ss, 1.62 V, 125 C) and the model's parameters at ff_hot; not run by CI |
 | `make datasheet` | the datasheet's plots, from the last `signoff run` (`RUN=`), `make records` and `make sweep` |
 
-`.ci/run` calls `make check`.
+`.ci/run` calls `make check`. In a fresh clone with HOME empty on 2026-12-24, `make convert
+VIN=0.25` (19 minutes, a density of 0.6575 against 0.65625 ideal), `make layout`, `make extract`,
+`make test`, `make plot` and `make sweep` ran as the table says; `make crossings`, `make records`
+and `make datasheet` were not run there.
 
 ## Benches
 
@@ -177,38 +185,41 @@ ngspice's analysis time of one run in the last `.ci/run`, eight runs in parallel
 
 | bench | circuit and stimulus | figures | core time a run |
 |---|---|---|---|
-| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` counted from the internal reset | error, value, code | 697 to 813 s (1.7 to 2.0 s a cycle) |
-| `offset` | int1, clkgen, rstsync, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 21 to 41 s |
-| `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, tau_ns, slew_v_per_us, step_gain | 77 to 101 s |
-| `settling` in `signoff/int1.toml` | the same step on int1 alone, phases and bias current from the bench | t_settle_ns, step_gain | about 60 to 80 s |
-| `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 260 s |
+| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` counted from the internal reset | error, value, code | 794 to 886 s (2.0 to 2.2 s a cycle) |
+| `offset` | int1, clkgen, rstsync, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 26 to 53 s |
+| `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, tau_ns, slew_v_per_us, step_gain | 78 to 104 s |
+| `settling` in `signoff/int1.toml` | the same step on int1 alone, phases and bias current from the bench | t_settle_ns, step_gain | 68 to 96 s |
+| `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 373 s |
 | `stability` | each schematic OTA in each phase's network, Middlebrook double injection | pm_int1_deg, pm_int2_deg, pm_cm_deg | seconds |
-| `startup` | whole modulator, supply and IBIAS ramp over 10 us, no reset | cm_error_mv | 153 to 225 s |
-| `reset` | whole modulator, full-scale input, the RST pin at the start, middle and end of its window, 0.5 ns steps to the end of the first phase 2 after the internal reset falls | cm_error_mv, y_peak, release_after_pin_ns | 22 to 23 s |
+| `startup` | whole modulator, supply and IBIAS ramp over 10 us, no reset | cm_error_mv | 228 to 269 s |
+| `reset` | whole modulator, full-scale input, the RST pin at the start, middle and end of its window, 0.5 ns steps to the end of the first phase 2 after the internal reset falls | cm_error_mv, y_peak, release_after_pin_ns | 40 to 71 s |
 | `rstsync` | the reset flip-flop into its load on a 50 ns clock, setup and hold bisected at 21 ps steps | setup_ns, hold_ns, delay_ns | seconds |
 | `comp` | comparator with phase 1 from the bench, trip points by bisection | offset, hysteresis, decision time, power | seconds |
 | `switches` | every switch kind with its load, gear at 0.02 ns steps | resistances, stress | about 90 s |
 | `clkgen`, `ota` | one block with its load | the block budgets | seconds |
 | `noise` | Cs1 and Cs2 sampling through their switches, int1's OTA closed around its phase-2 capacitors, `.noise` integrated from 1 kHz | sampled and summing-node noise, estimates | seconds |
 | `model` (command) | `clkgen`, `ota`, `settling`, `offset`, `comp` and `noise` at the corner, capacitor ratios from the netlists, then the model | every parameter, sndr_osr256_db, sndr_osr64_db | 2 to 3 min |
-| `agreement` (command) | `clkgen`, `ota`, `settling` and `comp`, then the `density` deck at `SIGNOFF_VIN` and the model from the same reset | error (the `transfer` row at tt), density_diff and both densities | 10 to 15 min |
+| `agreement` (command) | `clkgen`, `ota`, `settling` and `comp`, then the `density` deck at `SIGNOFF_VIN` and the model from the same reset | error (the `transfer` row at tt), density_diff and both densities | 12 to 17 min, 635 to 927 s of it the 400 cycles |
 | `sinc3`, `sinc3_reset` (commands) | Icarus testbenches against the reference decimator | failures, words_checked, unknown_bits | 3 s |
-| `sinc3_flow` (command) | `flow/run.py`: the stock ORFS flow on sky130hd, then timing at both corners | violations, slacks | 152 s on 2 cores |
+| `sinc3_flow` (command) | `flow/run.py`: the stock ORFS flow on sky130hd, then timing at both corners | violations, slacks, RST's slacks | 153 s on 2 cores |
 | `overload` (`records/papmod.toml`) | whole modulator, 1.1 times full scale for 100 cycles, then 0.4 V for 300 | recovery_cycles, peaks | about 15 min, not in CI |
 
-The last `.ci/run`, on commit 897e255, took 53 min 3 s on 8 cores and 387 core-minutes
-(`time`, user and system), against the 30-minute aim and the plan's 250 core-minutes for the
-complete specification. Most of it is the 23 runs of 400 cycles on the extracted int1: 91
-core-minutes for the eight `density` runs and 162 for the fifteen `agreement` transistor runs,
-whose block benches add about 25 more. The offset runs took 43 core-minutes and the rest about 65.
-The 400-cycle runs took 1.4 to 1.9 s of one core a cycle with eight runs at a time, against the
-plan's 1 s, and none of the solver settings that would halve it held the integrator states
-(Design failures, CI time). Benches share no results, so the agreement runs at tt repeat the
-transistor runs of the `transfer` row. The overrun stands in `signoff/pending`. Two earlier runs
-gave identical figures for every row: commit 5a5d225 (55 min 31 s, 402 core-minutes), and commit
-8a6df4d (61 min 24 s, 432 core-minutes), which failed the Cs1 fault check before it was mended
-(Design failures, Model fault voided at ss_cold). The per-bench core times in the table above are
-from the 5a5d225 run. After the last run only the documents and the pending reasons changed.
+The last `.ci/run`, in a fresh clone with HOME empty on commit 2569f2c, took 59 min 46 s on 8
+cores and 397 core-minutes (`time`, user and system), against the 30-minute aim and the plan's 250
+core-minutes. On a machine of 2 cores that is about 216 minutes (the core-minutes over 2, plus the
+longest bench, an agreement run of about 17 minutes), over CI's two hours; the cost of a cycle is
+the next work on the design. Most of it is the 18 runs of 400 cycles on the extracted int1: 42
+core-minutes for the three `density` runs and 192 for the fifteen `agreement` transistor runs,
+whose block benches add about 24 more. The `transfer` row reads the agreement runs at tt, so the
+five `density` runs that it took before (about 65 core-minutes in the run before) are gone. The
+offset runs took 54 core-minutes, the nine `reset` runs 8 and the rest about 77. The 400-cycle runs
+took 1.6 to 2.3 s of one core a cycle with eight runs at a time, against 1.4 to 1.9 s in the run
+before on commit 897e255 (53 min 3 s, 387 core-minutes). The difference is not in the circuit: 23
+cycles of the density deck at tt ran 4228 timepoints in 37.6 s before the reset change and 4236 in
+38.3 s after it, one run at a time. None of the solver settings that would halve a cycle held the
+integrator states (Design failures, CI time), and the overrun stands in `signoff/pending`. After
+that run the flow's RST slack report moved into its corner-slack session (`signoff sim
+signoff/papmod.toml sinc3_flow` gave the same figures) and the documents changed.
 
 ## Model
 
@@ -224,12 +235,12 @@ after 1024 decisions from reset, with a fixed noise seed.
 
 | parameter | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| int1 step gain | `settling` | 0.2534 | 0.2525 | 0.2544 |
+| int1 step gain | `settling` | 0.2533 | 0.2523 | 0.2542 |
 | OTA gain, both integrators | `ota` | 67.6 dB | 67.0 dB | 65.8 dB |
 | int1 tail time constant | `settling` | 11.9 ns | 12.1 ns | 11.6 ns |
-| int1 slew rate that gives the measured settling | `settling` | 3.42 V/us | 2.83 V/us | 4.05 V/us |
+| int1 slew rate that gives the measured settling | `settling` | 3.42 V/us | 2.83 V/us | 4.04 V/us |
 | phase length | `clkgen` | 235.7 ns | 232.4 ns | 236.8 ns |
-| int1 input offset | `offset` | 0.028 mV | 0.024 mV | 0.029 mV |
+| int1 input offset | `offset` | -0.022 mV | -0.027 mV | -0.037 mV |
 | int1 noise per sample, input-referred (estimate) | `noise` | 139 uV | 116 uV | 168 uV |
 | int2 noise per sample (estimate) | `noise` | 175 uV | 147 uV | 214 uV |
 | comparator offset, hysteresis | `comp` | 0, 0.05 mV | 0, 0.05 mV | 0, 0.05 mV |
@@ -238,7 +249,8 @@ after 1024 decisions from reset, with a fixed noise seed.
 The noise figures are estimates from `.noise`, because ngspice's transient has no device noise.
 The second integrator's OTA is the first one's design at half its current, and the model gives it
 the first one's gain. The comparator's offset of the nominal schematic is zero, so the model's
-comparator offset is that of a symmetric circuit. `make sweep
+comparator offset is that of a symmetric circuit. The model starts from the comparator's reset
+preset, Y = 0, as the transistors do. `make sweep
 PARAMS=build/records/model/spec/model/ff_hot/parameters.json`, after `make records`, gave a peak of
 89.0 dB at -5 dBFS and 0 dB at about -95 dBFS at OSR 256, and 69.7 dB at -5 dBFS and 0 dB near
 -80 dBFS at OSR 64. At 0 dBFS the loop overloads and the sweep reads 54 and 36 dB, which the
