@@ -274,9 +274,9 @@ them with their figures.
 Dynamic range
 -------------
 
-With the block parameters of ff_hot the model's SNDR peaks at 89.0 dB at -5 dBFS at OSR 256 and
-69.7 dB at OSR 64, and falls to 0 dB near -95 dBFS and -80 dBFS. At 0 dBFS the loop overloads,
-and the SNDR falls to 54 and 36 dB. The sweep runs in 5 dB steps and is not part of CI.
+With the block parameters of ff_hot the model's SNDR peaks at 88.8 dB at -5 dBFS at OSR 256 and
+69.9 dB at OSR 64, and falls to 0 dB near -95 dBFS and -80 dBFS. At 0 dBFS the loop overloads,
+and the SNDR falls to 54 and 37 dB. The sweep runs in 5 dB steps and is not part of CI.
 
 Beyond full scale
 -----------------

@@ -252,8 +252,8 @@ the first one's gain. The comparator's offset of the nominal schematic is zero, 
 comparator offset is that of a symmetric circuit. The model starts from the comparator's reset
 preset, Y = 0, as the transistors do. `make sweep
 PARAMS=build/records/model/spec/model/ff_hot/parameters.json`, after `make records`, gave a peak of
-89.0 dB at -5 dBFS and 0 dB at about -95 dBFS at OSR 256, and 69.7 dB at -5 dBFS and 0 dB near
--80 dBFS at OSR 64. At 0 dBFS the loop overloads and the sweep reads 54 and 36 dB, which the
+88.8 dB at -5 dBFS and 0 dB at about -95 dBFS at OSR 256, and 69.9 dB at -5 dBFS and 0 dB near
+-80 dBFS at OSR 64. At 0 dBFS the loop overloads and the sweep reads 54 and 37 dB, which the
 datasheet shows.
 
 ## Decimator
