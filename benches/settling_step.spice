@@ -21,18 +21,19 @@ XINT1 inp inn v1p v1n refp refn vcm vcmi y yb rst ib1 p1 p1b p1d p1db p2 p2b p2d
 .csparam vdd_c={vdd}
 .csparam tstep_c={tstep + 3*per/4}
 .csparam stop_c={tstep + per/2 + long_phase}
-.save v(p2) v(v1p) v(v1n)
+.save v(p1) v(p2) v(v1p) v(v1n)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.1n $&stop_c 0 1n
+let p1 = v(p1)
 let p2 = v(p2)
 let v1 = v(v1p) - v(v1n)
 let ustep = 0*time - 1.6
 let tstep = 0*time + tstep_c
 let vdd = 0*time + vdd_c
-wrdata settle.dat p2 v1 ustep tstep vdd
+wrdata settle.dat p1 p2 v1 ustep tstep vdd
 rusage time
 .endc

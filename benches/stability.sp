@@ -210,13 +210,13 @@ Icmd 0 xod.xota.cmc dc 0 ac 0
 
 * starting guesses, without which the four servoed otas need gmin stepping and can fail
 .nodeset v(outpa)=0.9 v(outna)=0.9 v(inpa)=0.2 v(inna)=0.2 v(npa)=0.2 v(nna)=0.2
-.nodeset v(xoa.xota.cmc)={vdd-1.15} v(xsta.cms)={vdd-1.15} v(xoa.xota.s)=1 v(xoa.xota.fn)=0.2 v(xoa.xota.fp)=0.2
+.nodeset v(xoa.xota.cmc)=0.65 v(xsta.cms)=0.65 v(xoa.xota.s)=1 v(xoa.xota.fn)=0.2 v(xoa.xota.fp)=0.2
 .nodeset v(outpb)=0.9 v(outnb)=0.9 v(inpb)=0.2 v(innb)=0.2 v(npb)=0.2 v(nnb)=0.2
-.nodeset v(xob.xota.cmc)={vdd-1.15} v(xstb.cms)={vdd-1.15} v(xob.xota.s)=1 v(xob.xota.fn)=0.2 v(xob.xota.fp)=0.2
+.nodeset v(xob.xota.cmc)=0.65 v(xstb.cms)=0.65 v(xob.xota.s)=1 v(xob.xota.fn)=0.2 v(xob.xota.fp)=0.2
 .nodeset v(outpc)=0.9 v(outnc)=0.9 v(inpc)=0.2 v(innc)=0.2 v(npc)=0.2 v(nnc)=0.2
-.nodeset v(xoc.xota.cmc)={vdd-1.15} v(xstc.cms)={vdd-1.15} v(xoc.xota.s)=1 v(xoc.xota.fn)=0.2 v(xoc.xota.fp)=0.2
+.nodeset v(xoc.xota.cmc)=0.65 v(xstc.cms)=0.65 v(xoc.xota.s)=1 v(xoc.xota.fn)=0.2 v(xoc.xota.fp)=0.2
 .nodeset v(outpd)=0.9 v(outnd)=0.9 v(inpd)=0.2 v(innd)=0.2 v(npd)=0.2 v(nnd)=0.2
-.nodeset v(xod.xota.cmc)={vdd-1.15} v(xstd.cms)={vdd-1.15} v(xod.xota.s)=1 v(xod.xota.fn)=0.2 v(xod.xota.fp)=0.2
+.nodeset v(xod.xota.cmc)=0.65 v(xstd.cms)=0.65 v(xod.xota.s)=1 v(xod.xota.fn)=0.2 v(xod.xota.fp)=0.2
 
 .control
 set num_threads=1

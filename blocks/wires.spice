@@ -21,8 +21,8 @@ CBSP XOTA.OSP VSS 17f $ sampling capacitor bottom plates
 CBSN XOTA.OSN VSS 17f
 CWFP XOTA.FP VSS 88f $ half of it to the common source
 CWFN XOTA.FN VSS 88f
-CWS XOTA.S VSS 191f $ two thirds of it the input pair's own well
-CWC XOTA.CMC VSS 61f
+CWS XOTA.S VSS 197f $ two thirds of it the input pair's own well
+CWC XOTA.CMC VSS 52f
 XWSOP XOTA.XSOP.bottom XOTA.XSOP.gate VSS bsw_wires
 XWSON XOTA.XSON.bottom XOTA.XSON.gate VSS bsw_wires
 XWSVP XOTA.XSVP.bottom XOTA.XSVP.gate VSS bsw_wires

@@ -7,9 +7,9 @@ test or run that covers it. Rows R1 to R10 are the first review. Row S1 is a cas
 review of the plan, checked against the circuits as built. Rows B1 to B3 are faults of the same
 kind found while the first circuits were simulated, kept here because they changed the plan. Rows
 C1 to C9 are the review of the work on corners, mismatch and the drawn first integrator. Rows D1 to
-D3 are faults found while the model and the decimator were built. Rows E1 to E12 are the review of
-the landed design, read from its circuits, layout, benches and CI runs; E1, E7 and E11 are taken
-here, and the others wait for the work that answers them.
+D3 are faults found while the model and the decimator were built. Rows E1 to E17 are the review of
+the landed design, read from its circuits, layout, benches and CI runs; E1, E3, E4, E7, E11 and E15
+are taken here, and the others wait for the work that answers them.
 
 The state column reads *covered* when the named bench runs in CI at every corner and holds its
 row, and *pending* when the figure is measured but listed in ``signoff/pending`` with its reason.
@@ -272,6 +272,43 @@ loads set from that extraction.
        1 ns before and after a CLK fall (``tests/test_measure.py``); the decimator's benches at
        the three pin times.
      - covered
+   * - E3
+     - Settling at ss, 1.62 V, 125 C, extracted, read 193.3 ns in the modulator and 196.5 ns on
+       int1 alone against 200 ns. The step is slew-limited: the output first kicks about 90% of
+       the step the wrong way through Ci1, then the rising side slews back on the 20 uA of its
+       PMOS top into about 5.5 pF.
+     - serious for margin
+     - The OTA's tops carry 30 uA (six 10/0.5 units each), the tail is a 90 uA mirror of IB
+       (eighteen units) and the CMFB sets the sinks to a top plus half the tail (row E15). The
+       PMOS cascodes grew to twelve fingers to keep their headroom. With the CMFB on the sinks a
+       slewing side's folding node coupled into the control node through the sinks' drains and
+       the summing node's common mode dipped 52 mV in the first transfer after reset, so the
+       sensing capacitors grew from 0.1 to 0.2 pF (design failures). The OTA draws 0.274 mW at tt
+       on the schematic, against 0.269 mW before.
+     - Project row ``settling_margin``, at most 180 ns at ss, 1.62 V, 125 C, extracted, in
+       ``signoff/papmod.toml`` and ``signoff/int1.toml``; ``ota_power_met`` at tt and ss_cold.
+       167.0 ns in the modulator after the change (``signoff sim signoff/papmod.toml settling``).
+     - covered
+   * - E4
+     - The step gain read 0.2571 on the schematic and 0.2542 extracted at ff, 125 C, against
+       0.255. The bench took the step from the rise of phase 2. Between the previous phase-2
+       end and that rise the output is held through C3, runs open in the non-overlap gap and
+       starts its kick, so the reading carried the OTA's offset and part of the kick. Read from
+       one phase-2 end to the next, the schematic gives 0.2500 at every corner and the
+       extraction gave 0.2509 to 0.2515. That excess came from Cs1's bottom-plate trunks running
+       beside their own side's output, 27 fF a side: with those four couplings taken out of the
+       extracted netlist the gain at ff, 125 C read 0.24996, with every wiring capacitance taken
+       out 0.25000.
+     - minor
+     - The settling measurement reads the gain from phase-2 end to phase-2 end and prints the
+       output's move over phase 1 (``phase1_move_mv``, an offset at int2's input) beside it. The
+       capacitor array keeps a ground trunk between a B trunk and its own OUT trunk, which cuts
+       the coupling to 4.7 fF and widens int1 by 5.2 um. The extraction now reads 0.2499 to
+       0.2500 at every corner, and the phase-1 move 0.8 to 1.0 mV against 2.4 to 3.2 mV.
+     - Project row ``step_gain_margin``, 0.247 to 0.253 at -40 and 125 C at every corner,
+       extracted; known-answer tests of a record whose output moves in phase 1 and in the gap
+       (``tests/test_measure.py``).
+     - covered
    * - E7
      - The OTA with its estimated loads is written six times, int1's phase-2 load twice with
        different unit subcircuits, and the clock period four ways, so a change of the OTA must be
@@ -290,4 +327,29 @@ loads set from that extraction.
      - ``make convert`` depends on ``make extract``, like every other target that simulates
        int1.
      - The README's commands run in a fresh clone with HOME empty (README, Tools and set-up).
+     - covered
+   * - E15
+     - Settling at ss, 1.62 V, 125 C, extracted, met 200 ns nominally but not over mismatch: ten
+       samples (seed 777) read 181.0 to 203.0 ns, mean 194.0 ns, sigma 7.8 ns, mean plus three
+       sigma 217 ns. Rerun with the kit's mismatch kept on one device group at a time, each device
+       keeping its draw, the sigma was 5.7 ns for the PMOS mirror (XMB0, the tops and the cascode
+       bias), 3.5 ns for the sink reference (XMPR1, its NMOS diode and the replica branches),
+       1.6 ns for the bias block, 1.0 ns for the sinks, and 0.02 ns for the input pair, the tail
+       device and the capacitors. The CMFB set the tail as twice the sinks less the tops, so any
+       error of the sinks' reference reached the tail 1.4 times over, and the tail device's own
+       mismatch did not matter.
+     - serious
+     - The tail is a mirror of IB and the CMFB sets the sinks (row E3), so the sinks and their
+       reference move only the common mode. On the same ten draws after the change (layout
+       before the mend of row E4) the settling read 161.6 to 178.0 ns, sigma 5.2 ns, mean plus
+       three sigma 182.4 ns, and the groups read 5.1 ns for the PMOS mirror, 1.3 ns for the bias
+       block, 0.5 ns for the tail, 0.08 ns for the reference and 0.01 ns for the sinks. What
+       remains is the reference diode XMB0, two 10/0.5 fingers, which every PMOS current mirrors:
+       alone it gave 175.2 and 173.9 ns on the two slowest samples (178.0 and 174.0 ns whole).
+       Halving its error needs twice its area at the same current density, so twice the
+       fingers in every mirror of the row, and was not taken.
+     - Project row ``settling_mismatch``: ten samples at ss, 1.62 V, 125 C, extracted, mean plus
+       three sigma at most 200 ns. The group runs: ``python3 -m papmod.groups settling RUNS
+       --group NAME --out DIR`` on the sample folders of ``signoff sim signoff/papmod.toml
+       settling --corner ss_cold --at temp=125 --samples 10 --seed 777``.
      - covered

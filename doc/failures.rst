@@ -172,9 +172,15 @@ takes that margin, so the attempts cut only the bias branches (24 uA), each run 
    keeps every mirror's unit and current. The OTA drew 0.306 mW at ff_hot and 0.261 mW at tt,
    with the GBW unchanged at 19.0 MHz, still 2% over.
 
-The row stays pending at 0.316 mW. What is left above 0.30 mW is the 14 uA of bias branches
+The row stayed pending at 0.316 mW. What is left above 0.30 mW is the 14 uA of bias branches
 that the mirrors need at their unit size, so the row cannot be met without taking settling
 margin. The specification's power row (1.3 mW at typical) is met.
+
+The OTA that settling over mismatch needed (Settling spread from a tail set as a difference)
+carries 30 uA in each top and 90 uA in its tail, 150 uA or 0.297 mW at 1.98 V before any bias
+current, and draws 0.324 mW at ff_hot on the schematic (``signoff sim signoff/papmod.toml ota
+--schematic``), 0.274 mW at tt and 0.229 mW at ss_cold. No new attempt was made on this OTA. The
+row stays pending at ff_hot, and ``ota_power_met`` holds it at tt and ss_cold.
 
 Voltage stress across bsw devices
 ---------------------------------
@@ -311,3 +317,39 @@ longer than a quarter of the settling bench's 1.2 us phase, the settling measure
 reading, the model bench stopped, and the row had no value at that corner, so no item went from
 pass to fail. The loop bench now runs the settling deck again with a 6 us phase when the first
 reading is refused, and only then, so the clean runs are unchanged.
+
+Settling spread from a tail set as a difference
+-----------------------------------------------
+The first OTA let the CMFB set the tail, which then carried twice the difference of the 70 uA sinks
+and the 20 uA tops. An error of the sinks' reference chain (XMPR1 and its NMOS diode, one finger
+each) reached the tail 1.4 times over, and the tops' error moved both the tail and the rising slew.
+Extracted at ss, 1.62 V, 125 C, ten mismatch samples spread 181 to 203 ns against 200 ns (design
+review, E15). The tail is now a mirror of IB, the CMFB sets the sinks, and the tops carry 30 uA for
+the rising slew, so the sinks and their reference move only the output common mode.
+
+Summing node dipped with the CMFB on the sinks
+----------------------------------------------
+With the sinks under the CMFB and the 0.1 pF sensing capacitors of the first CMFB, the summing
+node's common mode in the first phase 2 after reset read 52 mV from VCMI at ss_cold and 46 mV at tt
+on the schematic (``reset_cm``, limit 50 mV), against 37 and 23 mV before. While one side slews, its
+folding node jumps by about 0.8 V with the cascode off, and the sinks' gate-drain capacitance pulled
+the control node up against the sensing capacitors, so the sinks pulled harder and the output common
+mode fell 63 mV. A tail of 80 uA, which made the sinks' current equal the replica's, left it at
+54 mV. Sensing capacitors of 0.2 pF hold the control node and give 28 mV at ss_cold; the
+sampling capacitors stay at 0.2 pF, since 0.4 pF changed nothing.
+
+Step gain read from the rise of phase 2
+---------------------------------------
+The settling bench took the step from the output at the 50% point of phase 2's rise. By then the
+output had run open through the non-overlap gap, where the opening switches of phase 1 and its
+delayed copy move it, and had started its kick through Ci1, so the schematic read 0.2571 at ff,
+125 C. The state's change from one phase-2 end to the next reads 0.2500 on the same record.
+
+Cs1 bottom plate beside its own output
+--------------------------------------
+Read from phase-2 end to phase-2 end, the extracted int1 still gave 0.2509 to 0.2515, 0.4 to 0.6%
+over Cs1/Ci1, and the output moved 2.4 to 3.2 mV over phase 1 where the schematic moves under
+0.5 mV. Taking groups of couplings out of the extracted netlist at ff, 125 C named the cause: the
+trunks of BP and BN ran beside OUTP and OUTN, 27 fF a side, and without those four couplings the
+gain read 0.24996. The array now keeps a ground trunk between a B trunk and its own side's OUT
+trunk, which leaves 4.7 fF, and the extraction reads 0.2499 to 0.2500.

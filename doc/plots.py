@@ -134,7 +134,7 @@ def offset_histogram(run, out, corner):
 def settling_step(records, out):
     folder = one("settling/spec/settling/*temp_125*", records)
     table = read_table(folder / "settle.dat", settling.COLUMNS)
-    start, stop = settling.step_window(table)
+    _, _, start, stop = settling.step_window(table)
     figures = settling.measure(table)
     time = np.array(table["time"])
     v1 = np.array(table["v1"])

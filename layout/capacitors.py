@@ -15,14 +15,18 @@ COLUMNS = range(-1, 9)
 # The plates that meet a virtual ground in either phase (X, N, T, A and H of each side) take a ground
 # trunk or bus on both sides. Beside a swinging B or OUT net they had added up to 4% to the step gain.
 SENSITIVE = {"XP", "XN", "NP", "NN", "TP", "TN", "AP", "AN", "HP", "HN"}
+# Cs1's bottom plate beside its own side's output, 27 fF along the trunks, added 0.5% to the step gain
+APART = [{"BP", "OUTP"}, {"BN", "OUTN"}]
 
 
 def shielded(names):
-    """Names with a VSS entry between any two signal neighbours of which one is sensitive."""
+    """Names with a VSS entry between any two signal neighbours of which one is sensitive, or which
+    must be kept apart."""
     result = [names[0]]
     for name in names[1:]:
         previous = result[-1]
-        if "VSS" not in (previous, name) and (previous in SENSITIVE or name in SENSITIVE):
+        apart = {previous, name} in APART
+        if "VSS" not in (previous, name) and (previous in SENSITIVE or name in SENSITIVE or apart):
             result.append("VSS")
         result.append(name)
     return result

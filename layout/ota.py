@@ -164,12 +164,17 @@ def unit_row(pattern, drains, gate_of, source, dummies=True):
 
 
 SLOT = 0.8
-LEFT = ["S", "INP", "FN", "VBN", "OUTN", "DN", "VBPC", "IB", "CMC", "supply"]
-RIGHT = ["S", "INN", "FP", "VBNC", "OUTP", "DP", "RR", "VBREF", "supply"]
+LEFT = ["S", "INP", "FN", "VBREF", "OUTN", "DN", "VBPC", "IB", "CMC", "supply"]
+RIGHT = ["S", "INN", "FP", "VBNC", "OUTP", "DP", "supply"]
 
 SINKS = "ABBAABBAABBAAB"
 PAIR = "ABBAABBABBAABBA"
-MIRROR = "ABCBA"
+
+# tail T, tops A and B, reference C
+# Every device has an odd number of units, so none of them can be exactly common-centroid. The row is
+# symmetric about its centre with A and B exchanged and C just beside the centre, which keeps every
+# centroid within half a unit of it.
+MIRROR = "TBTATATTCTBTBTAT"
 
 
 def core(body):
@@ -177,15 +182,15 @@ def core(body):
     layout = body.layout
     spots = {}
 
-    # sinks, VBN diode and mirrors
+    # sinks, VBREF diode and right-end dummy
     y2 = 1.95
-    levels = {"VBN": 0, "FN": 1, "FP": 2, "RR": 3, "VBPC": 4}
+    levels = {"CMC": 0, "FN": 1, "FP": 2, "VBREF": 3, "VBPC": 4}
     base = 4.0 + 0.95
-    strips, gates = unit_row(SINKS, {"A": "FN", "B": "FP"}, {"A": "VBN", "B": "VBN"}, "VSS", dummies=False)
-    strips = ["VBN"] + strips + ["RR"]
-    gates = ["VBN"] + gates + ["VBN"]
+    strips, gates = unit_row(SINKS, {"A": "FN", "B": "FP"}, {"A": "CMC", "B": "CMC"}, "VSS", dummies=False)
+    strips = ["VBREF"] + strips + ["VSS"]
+    gates = ["VBREF"] + gates + ["VSS"]
     sinks = row(layout, "ota_sinks", "n", 1.0, 4.0, strips, gates, levels, "VSS", base)
-    mnr3 = row(layout, "ota_mnr3", "n", 1.0, 1.5, ["VBPC", "VSS"], ["VBN"], levels, "VSS", base)
+    mnr3 = row(layout, "ota_mnr3", "n", 1.0, 1.5, ["VBPC", "VSS"], ["VBREF"], levels, "VSS", base)
     x_sinks = -sinks.diff.width / 2
     band = [body.place(sinks, x_sinks, y2), body.place(mnr3, x_sinks - 1.5 - mnr3.diff.width, y2)]
     c2 = buses(band)
@@ -194,19 +199,17 @@ def core(body):
     # cascodes over a substrate tap
     t3 = snap(top2 + 0.6 + 0.17)
     y3 = snap(t3 + 0.75)
-    levels = {"VBNC": 0, "FN": 1, "FP": 2, "OUTN": 3, "OUTP": 4, "RR": 5, "VBREF": 6}
+    levels = {"VBNC": 0, "FN": 1, "FP": 2, "OUTN": 3, "OUTP": 4}
     base = 12.0 + 0.95
     mn5 = row(layout, "ota_mn5", "n", 0.5, 12.0, ["FN", "OUTN", "FN"], ["VBNC"] * 2, levels, None, base)
     mn6 = row(layout, "ota_mn6", "n", 0.5, 12.0, ["FP", "OUTP", "FP"], ["VBNC"] * 2, levels, None, base)
     mnc1 = row(layout, "ota_mnc1", "n", 2.0, 0.5, ["VSS", "VBNC"], ["VBNC"], levels, "VSS", base)
-    mnr4 = row(layout, "ota_mnr4", "n", 0.5, 6.0, ["RR", "VBREF"], ["VBNC"], levels, None, base)
     half = mnc1.diff.width / 2
     x6 = half + 2.0
     band = [
         body.place(mnc1, -half, y3),
         body.place(mn5, -x6 - mn5.diff.width, y3),
         body.place(mn6, x6, y3),
-        body.place(mnr4, x6 + mn6.diff.width + 2.0, y3),
     ]
     c3 = buses(band)
     top3 = y3 + base + len(levels) * BUS_PITCH - (BUS_PITCH - BUS)
@@ -237,10 +240,10 @@ def core(body):
     y6 = snap(t6 + 0.75)
     levels = {"VBPC": 0, "DN": 1, "DP": 2, "OUTN": 3, "OUTP": 4}
     base = 10.0 + 0.95
-    strips = ["DN"] + ["OUTN", "DN"] * 4
-    mp9 = row(layout, "ota_mp9", "p", 0.5, 10.0, strips, ["VBPC"] * 8, levels, None, base)
-    strips = ["DP"] + ["OUTP", "DP"] * 4
-    mp10 = row(layout, "ota_mp10", "p", 0.5, 10.0, strips, ["VBPC"] * 8, levels, None, base)
+    strips = ["DN"] + ["OUTN", "DN"] * 6
+    mp9 = row(layout, "ota_mp9", "p", 0.5, 10.0, strips, ["VBPC"] * 12, levels, None, base)
+    strips = ["DP"] + ["OUTP", "DP"] * 6
+    mp10 = row(layout, "ota_mp10", "p", 0.5, 10.0, strips, ["VBPC"] * 12, levels, None, base)
     mpc1 = row(layout, "ota_mpc1", "p", 2.0, 4.5, ["VDD", "VBPC"], ["VBPC"], levels, "VDD", base)
     half = mpc1.diff.width / 2
     x6 = half + 2.0
@@ -255,36 +258,28 @@ def core(body):
     spots["ntap"] = Box(-x6 - mp9.diff.width, t6 - 0.135, x6 + mp9.diff.width, t6 + 0.135)
     top6 = y6 + base + len(levels) * BUS_PITCH - (BUS_PITCH - BUS)
 
-    # pmos current sources and tail, sources up on the VDD rail
-    levels = {"IB": 0, "DN": 1, "DP": 2, "VBN": 3, "VBNC": 4, "CMC": 5, "S": 6, "VBREF": 7}
+    # pmos mirror: tail, tops and reference in one row, sources up on the VDD rail
+    levels = {"IB": 0, "DN": 1, "DP": 2, "VBREF": 3, "VBNC": 4, "S": 5}
     base = 10.0 + 0.95
     y7 = snap(top6 + 0.5 + base + len(levels) * BUS_PITCH - (BUS_PITCH - BUS))
-    strips, gates = unit_row(MIRROR, {"A": "DN", "B": "DP", "C": "IB"}, {"A": "IB", "B": "IB", "C": "IB"}, "VDD")
+    drains = {"T": "S", "A": "DN", "B": "DP", "C": "IB"}
+    strips, gates = unit_row(MIRROR, drains, dict.fromkeys(drains, "IB"), "VDD")
     mirror = row(layout, "ota_mirror", "p", 0.5, 10.0, strips, gates, levels, "VDD", base)
-    mpr1 = row(layout, "ota_mpr1", "p", 0.5, 10.0, ["VBN", "VDD"], ["IB"], levels, "VDD", base)
+    mpr1 = row(layout, "ota_mpr1", "p", 0.5, 10.0, ["VBREF", "VDD"], ["IB"], levels, "VDD", base)
     mpr2 = row(layout, "ota_mpr2", "p", 0.5, 5.0, ["VDD", "VBNC"], ["IB"], levels, "VDD", base)
-    strips = ["VDD"] + ["S", "VDD"] * 4
-    tail_left = row(layout, "ota_tail_left", "p", 1.0, 6.0, strips, ["CMC"] * 8, levels, "VDD", base)
-    tail_right = row(layout, "ota_tail_right", "p", 1.0, 6.0, strips, ["CMC"] * 8, levels, "VDD", base)
-    mpr0 = row(layout, "ota_mpr0", "p", 1.0, 4.1, ["VDD", "VBREF"], ["VBREF"], levels, "VDD", base)
     x = mirror.diff.width / 2
     x_left = -x - 0.75 - 1.0 - mpr1.diff.width
     x_right = x + 0.75 + 1.0
-    x_tail = x_left - 1.0 - tail_left.diff.width
-    x_tail_right = x_right + mpr2.diff.width + 1.0
     band = [
         body.place(mirror, -x, y7, mirror_y=True),
         body.place(mpr1, x_left, y7, mirror_y=True),
         body.place(mpr2, x_right, y7, mirror_y=True),
-        body.place(tail_left, x_tail, y7, mirror_y=True),
-        body.place(tail_right, x_tail_right, y7, mirror_y=True),
-        body.place(mpr0, x_tail_right + tail_right.diff.width + 1.0, y7, mirror_y=True),
     ]
     c7 = buses(band)
-    x_end = x_tail_right + tail_right.diff.width + 1.0 + mpr0.diff.width
-    body.rect("nwell", Box(min(x_tail, -x6 - mp9.diff.width) - 1.0, t6 - 0.6, max(x_end, x6 + mp9.diff.width) + 1.0, y7 + 1.95))
-    rail = tap(layout, "ota_rail_ntap", "n", x_end - x_tail)
-    body.place(rail, x_tail, y7 + 1.2 - 0.17)
+    x_end = x_right + mpr2.diff.width
+    body.rect("nwell", Box(min(x_left, -x6 - mp9.diff.width) - 1.0, t6 - 0.6, max(x_end, x6 + mp9.diff.width) + 1.0, y7 + 1.95))
+    rail = tap(layout, "ota_rail_ntap", "n", x_end - x_left)
+    body.place(rail, x_left, y7 + 1.2 - 0.17)
     substrate = tap(layout, "ota_rail_ptap", "p", sinks.diff.width + mnr3.diff.width + 1.5)
     body.place(substrate, x_sinks - 1.5 - mnr3.diff.width, 0.75 - 0.17)
 
@@ -310,13 +305,11 @@ JOINS = {
     "OUTP": (1, ["c3", "c6"]),
     "DN": (-1, ["c6", "c7"]),
     "DP": (1, ["c6", "c7"]),
-    "VBN": (-1, ["c2", "c7"]),
     "VBPC": (-1, ["c2", "c6"]),
     "IB": (-1, ["c7"]),
-    "CMC": (-1, ["c7"]),
+    "CMC": (-1, ["c2"]),
+    "VBREF": (-1, ["c2", "c7"]),
     "VBNC": (1, ["c3", "c7"]),
-    "RR": (1, ["c2", "c3"]),
-    "VBREF": (1, ["c3", "c7"]),
 }
 UP = ["INP", "INN", "OUTN", "OUTP", "IB"]
 DOWN = ["OUTN", "OUTP", "CMC", "VBREF"]
@@ -493,17 +486,19 @@ def ota(layout):
     row_x1 = lefts["srv"] + cell
 
     # capacitors beside the core, P mirrored from N
+    # The sampling capacitors sit above the sense capacitors and 3 um further in, so that their
+    # drops pass beside the sense capacitors rather than under them.
     drops_above = []
-    for name, side, x_big, x_small in (("n", -1, -45.0, -45.0), ("p", 1, 35.0, 38.0)):
-        big = "CSN" if side < 0 else "CSP"
+    for name, side, x_sample, x_sense in (("n", -1, -42.0, -45.0), ("p", 1, 32.0, 35.0)):
+        sampled = "CSN" if side < 0 else "CSP"
         plate = "OSN" if side < 0 else "OSP"
         out = "OUTN" if side < 0 else "OUTP"
-        bottom, island = capacitor(body, f"ota_cc{name}", 7.0, x_small, 3.0,
-                                   x_small + (2.0 if side < 0 else 5.0), x_small + (3.25 if side < 0 else 3.75))
+        bottom, island = capacitor(body, f"ota_cc{name}", 10.0, x_sense, 3.0,
+                                   x_sense + (2.0 if side < 0 else 8.0), x_sense + (3.25 if side < 0 else 6.75))
         drops_above += [(out, bottom.cx, bottom.cy), ("CMC", island.cx, island.cy)]
-        bottom, island = capacitor(body, f"ota_cs{name}", 10.0, x_big, 15.0,
-                                   x_big + (8.4 if side < 0 else 1.6), x_big + (9.6 if side < 0 else 0.4))
-        drops_above += [(plate, bottom.cx, bottom.cy), (big, island.cx, island.cy)]
+        bottom, island = capacitor(body, f"ota_cs{name}", 10.0, x_sample, 16.0,
+                                   x_sample + (8.4 if side < 0 else 1.6), x_sample + (9.6 if side < 0 else 0.4))
+        drops_above += [(plate, bottom.cx, bottom.cy), (sampled, island.cx, island.cy)]
     for net in DOWN:
         end = ends[net + "_down"]
         drops_above.append((net, end.cx, end.y1))

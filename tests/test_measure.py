@@ -193,22 +193,34 @@ def slewed(t, step, tau, slew, kick=0.0):
     return step - math.copysign(slew * tau * math.exp(-(t - knee) / tau), step)
 
 
-def settling_table(step, tau, gain_input=-1.6, phase=1.2e-6, record_ends_in_phase=True, slew=None, kick=0.0):
+def settling_table(step, tau, gain_input=-1.6, phase=1.2e-6, record_ends_in_phase=True, slew=None, kick=0.0,
+                   move=0.0, gap=0.0):
+    """Step of the state by step from the end of the phase 2 before. In the phase 1 between, the
+    output moves by move, and in the gap before phase 2 by gap more."""
     start = 737.5e-9
+    held = start - PERIOD / 2
+    phase1 = (held + 5e-9, start - 10e-9)
     end = start + phase
     stop = end if record_ends_in_phase else end + 100e-9
     time = [i * 0.25e-9 for i in range(int(stop / 0.25e-9) + 1)]
     v1 = []
     for t in time:
-        if t < start:
+        if t < phase1[0]:
             v1.append(0.0)
+        elif t < phase1[1]:
+            v1.append(move * (t - phase1[0]) / (phase1[1] - phase1[0]))
+        elif t < start:
+            v1.append(move + gap * min(1.0, (t - phase1[1]) / 5e-9))
         elif t <= end:
-            v1.append(slewed(t - start, step, tau, slew, kick))
+            v1.append(move + gap + slewed(t - start, step - move - gap, tau, slew, kick))
         else:
             v1.append(v1[-1])
-    p2 = [1.8 if start <= t < end or record_ends_in_phase and t >= start else 0.0 for t in time]
+    p2 = [1.8 if start - PERIOD <= t < held or start <= t < end or record_ends_in_phase and t >= start else 0.0
+          for t in time]
+    p1 = [1.8 if held + 3e-9 <= t < phase1[1] else 0.0 for t in time]
     return {
         "time": time,
+        "p1": p1,
         "p2": p2,
         "v1": v1,
         "ustep": [gain_input] * len(time),
@@ -273,6 +285,29 @@ def test_settling_sign_and_speed(taus):
     first, second = (settling.measure(settling_table(0.4, tau, gain_input=1.6)) for tau in taus)
     assert first["step_gain"] == pytest.approx(0.25, rel=1e-3)
     assert first["t_settle_ns"] / second["t_settle_ns"] == pytest.approx(taus[0] / taus[1], rel=0.01)
+
+
+@pytest.mark.parametrize("move, gap", [(0.01, -0.004), (-0.003, 0.008)])
+def test_settling_gain_from_phase2_ends(move, gap):
+    # the output moves in phase 1 and again in the gap, so the step from the phase 2 rise is off by both
+    figures = settling.measure(settling_table(-0.4, 15e-9, move=move, gap=gap))
+    assert figures["step_gain"] == pytest.approx(0.25, rel=1e-4)
+    assert figures["phase1_move_mv"] == pytest.approx(move * 1e3, rel=1e-3)
+    assert figures["step_v"] == pytest.approx(-0.4 - move - gap, rel=1e-4)
+
+
+def test_settling_without_an_earlier_phase2_fails():
+    table = settling_table(-0.4, 15e-9)
+    table["p2"] = [0.0 if t < 737.5e-9 else value for t, value in zip(table["time"], table["p2"])]
+    with pytest.raises(MeasureError):
+        settling.measure(table)
+
+
+def test_settling_without_a_phase1_fails():
+    table = settling_table(-0.4, 15e-9)
+    table["p1"] = [0.0] * len(table["time"])
+    with pytest.raises(MeasureError):
+        settling.measure(table)
 
 
 def test_settling_flat_output_fails():

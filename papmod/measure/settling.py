@@ -2,7 +2,7 @@ import math
 
 from .table import MeasureError, crossings, read_table, sample
 
-COLUMNS = ["time", "p2", "v1", "ustep", "tstep", "vdd"]
+COLUMNS = ["time", "p1", "p2", "v1", "ustep", "tstep", "vdd"]
 TOLERANCE = 1e-3
 # the settled value is read this many settling times after the phase starts, or the reading is refused
 PHASE_MARGIN = 4
@@ -13,13 +13,21 @@ class PhaseTooShort(MeasureError):
 
 
 def step_window(table):
-    """Phase 2 that holds the time tstep, to its fall or to the end of the record."""
-    time, threshold, at = table["time"], table["vdd"][0] / 2, table["tstep"][0]
-    starts = [t for t in crossings(time, table["p2"], threshold, rising=True) if t <= at]
+    """End of the phase 2 before the step, end of the phase 1 after it, and the phase 2 that holds
+    the time tstep, to its fall or to the end of the record."""
+    time, half, at = table["time"], table["vdd"][0] / 2, table["tstep"][0]
+    starts = [t for t in crossings(time, table["p2"], half, rising=True) if t <= at]
     if not starts:
         raise MeasureError(f"no phase 2 starts before {at:g} s")
-    stops = [t for t in crossings(time, table["p2"], threshold, rising=False) if t > at]
-    return starts[-1], stops[0] if stops else time[-1]
+    falls = crossings(time, table["p2"], half, rising=False)
+    before = [t for t in falls if t < starts[-1]]
+    if not before:
+        raise MeasureError("no phase 2 ends before the step's phase 2")
+    held = [t for t in crossings(time, table["p1"], half, rising=False) if before[-1] < t < starts[-1]]
+    if not held:
+        raise MeasureError("no phase 1 between the step's phase 2 and the one before")
+    stops = [t for t in falls if t > at]
+    return before[-1], held[-1], starts[-1], stops[0] if stops else time[-1]
 
 
 def time_inside(points, final, band, start):
@@ -36,8 +44,8 @@ def time_inside(points, final, band, start):
 
 def measure(table):
     time, v1 = table["time"], table["v1"]
-    start, stop = step_window(table)
-    initial, final = sample(time, v1, start), sample(time, v1, stop)
+    ended, held, start, stop = step_window(table)
+    previous, phase1, initial, final = (sample(time, v1, t) for t in (ended, held, start, stop))
     step = final - initial
     if step == 0:
         raise MeasureError("the output did not step")
@@ -65,8 +73,12 @@ def measure(table):
         "t_settle_ns": (settled - start) * 1e9,
         "tau_ns": tau * 1e9,
         "slew_v_per_us": 0.4 * abs(step) / (middle - early) * 1e-6,
-        "step_gain": step / table["ustep"][0],
+        # The state that the loop integrates changes from one phase-2 end to the next. In between,
+        # the output is held through C3 in phase 1, runs open in the gap and kicks as phase 2
+        # rises, so the step from that rise is no gain. The move over phase 1 is what int2 samples.
+        "step_gain": (final - previous) / table["ustep"][0],
         "step_v": step,
+        "phase1_move_mv": (phase1 - previous) * 1e3,
     }
 
 
