@@ -20,7 +20,7 @@ first integrator's offset reaches the output unshaped. The IP has no trim.
    IBIAS --> bias --> ota (int1), ota (int2), comp
 
 The analog blocks are transistor circuits on sky130A's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
-The first integrator, with its OTA, switches and capacitor array, is drawn (281 x 356 um); the
+The first integrator, with its OTA, switches and capacitor array, is drawn (287 x 353 um); the
 other blocks are schematics. The decimator is synthesisable SystemVerilog on sky130_fd_sc_hd.
 
 Pins
@@ -147,9 +147,9 @@ path from RST at the slow library, which the pin's 5 ns of setup before the CLK 
      - Source
    * - Input-referred offset, mean -/+ 3 sigma of 30 mismatch samples
      - within ±0.5 mV
-     - -0.150, +0.114 mV
-     - -0.115, +0.075 mV
-     - -0.173, +0.109 mV
+     - -0.102, +0.065 mV
+     - -0.095, +0.042 mV
+     - -0.143, +0.101 mV
      - extracted int1
    * - Offset, stretch
      - within ±0.2 mV
@@ -161,31 +161,37 @@ path from RST at the slow library, which the pin's 5 ns of setup before the CLK 
      - at most 0.01
      - 0
      - 0
-     - 0.0025
+     - 0
      - transistors, int1 extracted
    * - Bit density error at -0.6, -0.3, 0.05, 0.3, 0.6 V, the agreement bench's runs
      - at most 0.01
-     - 0.0025, 0.0025, 0.00125, 0, 0
+     - 0.0025, 0, 0.00125, 0, 0
      -
      -
      - transistors, int1 extracted
    * - First integrator settling to 0.1% at -40 C and 125 C
      - at most 200 ns
-     - 158.4, 166.5 ns
-     - 184.4, 193.3 ns
-     - 137.2, 144.3 ns
+     - 123.2, 143.6 ns
+     - 145.5, 167.0 ns
+     - 105.8, 124.9 ns
      - extracted int1
-   * - Step gain of the first integrator at -40 C and 125 C (Cs1/Ci1)
+   * - Step gain of the first integrator at -40 C and 125 C (Cs1/Ci1), phase-2 end to phase-2 end
      - 0.245 to 0.255
-     - 0.2532, 0.2534
-     - 0.2523, 0.2525
-     - 0.2541, 0.2542
+     - 0.2500, 0.2500
+     - 0.2500, 0.2499
+     - 0.2500, 0.2500
+     - extracted int1
+   * - First integrator settling to 0.1% at ss, 1.62 V, 125 C, mean -/+ 3 sigma of 10 mismatch samples
+     - +3 sigma at most 200 ns
+     -
+     - 155.7, 178.2 ns
+     -
      - extracted int1
    * - SNDR at OSR 256, -6 dBFS, 1 kHz
      - at least 84 dB
-     - 89.5 dB
-     - 91.0 dB
-     - 88.0 dB
+     - 89.3 dB
+     - 91.1 dB
+     - 88.1 dB
      - model
    * - SNDR at OSR 256, stretch
      - at least 90 dB
@@ -195,45 +201,45 @@ path from RST at the slow library, which the pin's 5 ns of setup before the CLK 
      - model
    * - SNDR at OSR 64, -6 dBFS, 4 kHz
      - at least 66 dB
-     - 69.3 dB
-     - 69.7 dB
-     - 69.2 dB
+     - 69.6 dB
+     - 69.5 dB
+     - 68.9 dB
      - model
    * - Model against transistors, density at five DC inputs (largest)
      - at most 0.008
-     - 0
-     - 0
      - 0.0025
+     - 0.0025
+     - 0
      - model and transistors
    * - Power of the analog core, clock generator and bias at -6 dBFS
      - at most 1.3 mW
-     - 0.538 mW
+     - 0.545 mW
      -
      -
      - transistors, int1 extracted
    * - Phase margin, int1 OTA loop
      - at least 60 deg
-     - 86.1
+     - 87.5
+     - 90.4
      - 86.8
-     - 85.3
      - schematic OTA
    * - Phase margin, int2 OTA loop
      - at least 60 deg
-     - 70.9
-     - 69.8
-     - 70.0
+     - 76.5
+     - 79.8
+     - 75.5
      - schematic OTA
    * - Phase margin, common-mode loops
      - at least 45 deg
-     - 69.2
-     - 69.4
-     - 68.9
+     - 61.6
+     - 56.3
+     - 64.5
      - schematic OTA
    * - Output common-mode error 50 us after the supply ramp
      - at most 20 mV
-     - 1.0 mV
-     - 2.5 mV
-     - 7.2 mV
+     - 5.3 mV
+     - 3.3 mV
+     - 9.6 mV
      - transistors, int1 extracted
    * - Decimator words differing from the reference
      - 0
@@ -266,10 +272,11 @@ path from RST at the slow library, which the pin's 5 ns of setup before the CLK 
      -
      - OpenROAD flow
 
-The int1 OTA's own power (0.316 mW at ff_hot against the 0.30 mW budget) and the voltage across
-bsw devices (2.025 V at ff_hot against 2.0 V) are block budgets that are not met; the design
-failures record three attempts on each. Every other block budget is met, and the README lists
-them with their figures.
+The int1 OTA's own power (0.324 mW at ff_hot against the 0.30 mW budget, met at tt and ss_cold)
+and the voltage across bsw devices (2.025 V at ff_hot against 2.0 V) are block budgets that are
+not met. The design failures record three attempts on the stress, and three on the power of the
+earlier OTA, whose tail was set by the CMFB and whose tops carried 20 uA. Every other block
+budget is met, and the README lists them with their figures.
 
 Dynamic range
 -------------
@@ -316,23 +323,23 @@ both phases. The figures below are from the ``model`` runs of the last ``.ci/run
      - ss_cold
      - ff_hot
    * - across Cs1, one side, phase 1
-     - 48.3
-     - 41.3
-     - 57.9
+     - 44.9
+     - 37.5
+     - 54.9
    * - summing nodes, differential, phase 2
-     - 100.0
-     - 81.0
-     - 122.2
+     - 108.1
+     - 88.3
+     - 130.7
    * - first integrator, differential, referred to the input
-     - 139.1
-     - 115.7
-     - 168.4
+     - 140.6
+     - 115.8
+     - 170.8
    * - second integrator, referred to its input
-     - 174.7
-     - 146.5
-     - 214.3
+     - 171.0
+     - 142.1
+     - 211.1
 
-At OSR 256 the first integrator's estimate gives 8.7 uV (tt) to 10.5 uV (ff_hot) in band
+At OSR 256 the first integrator's estimate gives 8.8 uV (tt) to 10.7 uV (ff_hot) in band
 against a -6 dBFS input of 0.283 V rms. The 90 dB stretch row would need the noise of about
 4 pF for Cs1 and C4.
 
@@ -382,8 +389,8 @@ Open items
 
 These stay open in ``signoff/pending``:
 
-- the int1 OTA's power at ff_hot, 0.316 mW against 0.30 mW;
+- the int1 OTA's power at ff_hot, 0.324 mW against 0.30 mW;
 - the voltage across bsw devices at ff_hot, 2.025 V against 2.0 V, and 2.076 V at the 1.98 V,
   -40 C crossings;
-- the CPU time: the 400-cycle runs take 1.4 to 1.9 s of one core a cycle against 1 s, and the
-  whole of CI takes 53 minutes on 8 cores against 30 minutes.
+- the CPU time: the 400-cycle runs take 1.2 to 2.1 s of one core a cycle against 1 s, and the
+  whole of CI takes 52 minutes and 363 core-minutes on 8 cores against 30 minutes.

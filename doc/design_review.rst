@@ -103,11 +103,11 @@ loads set from that extraction.
    * - R9
      - GBW falls to about 9 MHz at ss, 125 C, and 0.1% settling takes over 200 ns.
      - serious
-     - GBW at least 15 MHz into int1's phase-2 load at ss, 1.62 V, 125 C. The OTA has a 100 uA
-       tail.
+     - GBW at least 15 MHz into int1's phase-2 load at ss, 1.62 V, 125 C. The OTA has a 90 uA
+       tail mirrored from IB (row E3).
      - The locked ``settling`` row at -40 and 125 C on every corner, on the extracted int1, and
        ``settling_alone`` in ``signoff/int1.toml``. At ss, 1.62 V, 125 C the schematic reads
-       171.4 ns and the extraction 192.9 ns, 196.2 ns for int1 alone (README, results).
+       147.6 ns and the extraction 167.0 ns, 168.9 ns for int1 alone (README, results).
      - covered
    * - R10
      - CI time: 23 runs of 400 cycles and 90 offset runs at about 1 s a cycle.
@@ -220,7 +220,8 @@ loads set from that extraction.
      - minor
      - The main branches keep their current. Three attempts on the bias branches are recorded
        in the design failures; the best reached 0.306 mW at ff_hot.
-     - Project row ``ota_power``, pending at 0.316 mW; the specification's power row is met.
+     - Project row ``ota_power``, pending at 0.324 mW at ff_hot with the OTA of row E3, and
+       ``ota_power_met`` at tt and ss_cold; the specification's power row is met.
      - pending
    * - C9
      - The drawn int1 needs its own limits with corners and a row on the block alone.
@@ -349,7 +350,9 @@ loads set from that extraction.
        Halving its error needs twice its area at the same current density, so twice the
        fingers in every mirror of the row, and was not taken.
      - Project row ``settling_mismatch``: ten samples at ss, 1.62 V, 125 C, extracted, mean plus
-       three sigma at most 200 ns. The group runs: ``python3 -m papmod.groups settling RUNS
+       three sigma at most 200 ns, 178.2 ns in the last ``.ci/run``. On the final layout the
+       seed-777 draws read 162.2 to 172.6 ns, sigma 3.5 ns, mean plus three sigma 178.0 ns. The
+       group runs: ``python3 -m papmod.groups settling RUNS
        --group NAME --out DIR`` on the sample folders of ``signoff sim signoff/papmod.toml
        settling --corner ss_cold --at temp=125 --samples 10 --seed 777``.
      - covered

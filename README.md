@@ -28,7 +28,7 @@ transfer function is (1 - z^-1)^2.
 ## Results
 
 Every figure below comes from the last run of `.ci/run` (`make check`) in a fresh clone with HOME
-empty on 2026-12-24, at the corner of its column (the commit it ran on and what changed after it
+empty on 2026-12-25, at the corner of its column (the commit it ran on and what changed after it
 are under Benches). tt is 1.8 V and 27 C, ss_cold is ss, 1.62 V and
 -40 C, and ff_hot is ff, 1.98 V and 125 C. Rows on int1 and on the whole modulator simulate int1's
 capacitance-only extraction (Magic, with each transistor's fingers merged, `make extract`); every
@@ -38,19 +38,22 @@ the schematic OTA in each phase's network.
 
 | figure (row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| bit density error from ideal at +0.4 V, 400 cycles from reset (`density`) | at most 0.01 | 0 | 0 | 0.0025 |
-| bit density error at -0.6, -0.3, 0.05, 0.3 and 0.6 V, from the agreement bench's transistor runs (`transfer`) | at most 0.01 | 0.0025, 0.0025, 0.00125, 0, 0 | | |
-| input offset, mean -3 sigma and mean +3 sigma of 30 mismatch samples, extracted (`offset`) | within ±0.5 mV | -0.150, +0.114 mV | -0.115, +0.075 mV | -0.173, +0.109 mV |
-| offset bench reading a 2 mV input (`offset_known`) | 1.9 to 2.1 mV | 1.977 mV | 1.973 mV | 1.962 mV |
-| first integrator settling to 0.1% at -40 C and 125 C, extracted (`settling`) | at most 200 ns | 158.4, 166.5 ns | 184.4, 193.3 ns | 137.2, 144.3 ns |
-| the same, int1 alone with bench phases (`settling_alone`, `signoff/int1.toml`) | at most 200 ns | 164.5, 171.3 ns | 188.0, 196.5 ns | 144.7, 150.2 ns |
-| step gain at -40 C and 125 C (`step_gain`) | 0.245 to 0.255 | 0.2532, 0.2534 | 0.2523, 0.2525 | 0.2541, 0.2542 |
-| power of the analog core, clock generator and bias at -6 dBFS (`power`) | at most 1.3 mW | 0.538 mW | | |
-| phase margin, int1, int2 and common mode, schematic OTA (`stability_int1`, `_int2`, `_cm`) | at least 60, 60, 45 deg | 86.1, 70.9, 69.2 | 86.8, 69.8, 69.4 | 85.3, 70.0, 68.9 |
-| output common-mode error 50 us after the supply ramp (`startup`) | at most 20 mV | 1.0 mV | 2.5 mV | 7.2 mV |
-| SNDR at OSR 256, -6 dBFS, 1 kHz, model (`sndr_osr256`) | at least 84 dB | 89.5 dB | 91.0 dB | 88.0 dB |
-| SNDR at OSR 64, -6 dBFS, 4 kHz, model (`sndr_osr64`) | at least 66 dB | 69.3 dB | 69.7 dB | 69.2 dB |
-| model against transistors, density over 400 cycles at -0.6, -0.3, 0.05, 0.3 and 0.6 V (`agreement`) | at most 0.008 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0.0025, 0, 0.0025, 0 |
+| bit density error from ideal at +0.4 V, 400 cycles from reset (`density`) | at most 0.01 | 0 | 0 | 0 |
+| bit density error at -0.6, -0.3, 0.05, 0.3 and 0.6 V, from the agreement bench's transistor runs (`transfer`) | at most 0.01 | 0.0025, 0, 0.00125, 0, 0 | | |
+| input offset, mean -3 sigma and mean +3 sigma of 30 mismatch samples, extracted (`offset`) | within ±0.5 mV | -0.102, +0.065 mV | -0.095, +0.042 mV | -0.143, +0.101 mV |
+| offset bench reading a 2 mV input (`offset_known`) | 1.9 to 2.1 mV | 1.981 mV | 1.970 mV | 1.973 mV |
+| first integrator settling to 0.1% at -40 C and 125 C, extracted (`settling`) | at most 200 ns | 123.2, 143.6 ns | 145.5, 167.0 ns | 105.8, 124.9 ns |
+| the same, int1 alone with bench phases (`settling_alone`, `signoff/int1.toml`) | at most 200 ns | 127.5, 147.1 ns | 147.8, 168.9 ns | 111.4, 129.4 ns |
+| step gain at -40 C and 125 C, the state's change from one phase-2 end to the next (`step_gain`) | 0.245 to 0.255 | 0.2500, 0.2500 | 0.2500, 0.2499 | 0.2500, 0.2500 |
+| settling at ss, 1.62 V, 125 C, extracted, in the modulator and int1 alone (`settling_margin`) | at most 180 ns | | 167.0, 168.9 ns | |
+| settling at ss, 1.62 V, 125 C, extracted, mean -3 sigma and +3 sigma of 10 mismatch samples (`settling_mismatch`) | mean +3 sigma at most 200 ns | | 155.7, 178.2 ns | |
+| step gain at -40 C and 125 C, extracted (`step_gain_margin`) | 0.247 to 0.253 | 0.2500, 0.2500 | 0.2500, 0.2499 | 0.2500, 0.2500 |
+| power of the analog core, clock generator and bias at -6 dBFS (`power`) | at most 1.3 mW | 0.545 mW | | |
+| phase margin, int1, int2 and common mode, schematic OTA (`stability_int1`, `_int2`, `_cm`) | at least 60, 60, 45 deg | 87.5, 76.5, 61.6 | 90.4, 79.8, 56.3 | 86.8, 75.5, 64.5 |
+| output common-mode error 50 us after the supply ramp (`startup`) | at most 20 mV | 5.3 mV | 3.3 mV | 9.6 mV |
+| SNDR at OSR 256, -6 dBFS, 1 kHz, model (`sndr_osr256`) | at least 84 dB | 89.3 dB | 91.1 dB | 88.1 dB |
+| SNDR at OSR 64, -6 dBFS, 4 kHz, model (`sndr_osr64`) | at least 66 dB | 69.6 dB | 69.5 dB | 68.9 dB |
+| model against transistors, density over 400 cycles at -0.6, -0.3, 0.05, 0.3 and 0.6 V (`agreement`) | at most 0.008 | 0, 0.0025, 0, 0, 0 | 0, 0, 0, 0.0025, 0 | 0, 0, 0, 0, 0 |
 | decimator words differing from the reference, words compared (`sinc3_bench`, `sinc3_words`) | 0, at least 500 | 0, 752 | | |
 | unknown output bits after reset in Icarus (`sinc3_reset`) | 0 | 0 | | |
 | routing and antenna violations, worst setup and hold slack at slow and fast with 5% derate (`sinc3_route`, `_setup`, `_hold`) | 0, at least 0, at least 0 | 0, 4.37 ns, 0.164 ns | | |
@@ -64,29 +67,34 @@ signoff/int1.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout dec
 rules and an LVS match for int1 and for the OTA, bsw and dac drawn inside it, `settling_alone` at
 every corner, and the planted layout fault (one Cs1 unit on the wrong plate) caught by LVS.
 
-### Schematic against extraction
+### Settling, its spread and the step gain
 
-The schematic figures are from `signoff sim signoff/papmod.toml offset settling --schematic` on
-2026-12-23 and the extracted ones from that day's `.ci/run`, before int1's reset moved to phase 2.
-That change moved the extracted offset's mean by about -50 uV and its settling by under 0.5 ns
-(Design failures, Summing node off in the first phase 2 after a late release); the extracted
-figures of the layout as it stands are in the table above.
+The first integrator's OTA was changed for settling over mismatch (design review, E3 and E15): its
+tail is a 90 uA mirror of IB, the CMFB sets the folded sinks, and the PMOS tops carry 30 uA for
+the rising slew. The bottom-plate trunks of Cs1 were shielded from the outputs (E4). Before is
+commit edc797f, after is the commit of the last `.ci/run`, both extracted at ss, 1.62 V, 125 C
+unless the row says otherwise.
 
-| figure | corner | schematic | extracted | difference |
-|---|---|---|---|---|
-| offset, mean -3 sigma and +3 sigma | tt | -0.051, +0.061 mV | -0.132, +0.160 mV | -0.081, +0.099 mV |
-| | ss_cold | -0.052, +0.060 mV | -0.105, +0.128 mV | -0.053, +0.068 mV |
-| | ff_hot | -0.068, +0.087 mV | -0.119, +0.168 mV | -0.051, +0.081 mV |
-| settling to 0.1% | ss, 1.62 V, 125 C | 171.4 ns | 192.9 ns (196.2 ns alone) | +21.5 ns (+24.8 ns alone) |
+| figure | run | before | after |
+|---|---|---|---|
+| settling to 0.1%, modulator | `signoff sim signoff/papmod.toml settling --corner ss_cold --at temp=125` | 193.3 ns | 167.0 ns |
+| settling to 0.1%, int1 alone | `signoff sim signoff/int1.toml settling --corner ss_cold --at temp=125` | 196.5 ns | 168.9 ns |
+| settling over ten mismatch samples: range, mean, sigma, mean +3 sigma | the first row's command with `--samples 10 --seed 777` | 181.0 to 203.0, 194.0, 7.8, 217.4 ns | 162.2 to 172.6, 167.7, 3.5, 178.0 ns |
+| the same on the samples of `settling_mismatch` | `.ci/run` | | 155.7 ns mean -3 sigma, 178.2 ns mean +3 sigma |
+| step gain at -40 and 125 C, tt, ss_cold, ff_hot, read from the rise of phase 2 | `.ci/run` | 0.2532, 0.2534, 0.2523, 0.2525, 0.2541, 0.2542 | |
+| the same, read from phase-2 end to phase-2 end | `signoff sim signoff/papmod.toml settling` | 0.2512, 0.2512, 0.2509, 0.2509, 0.2514, 0.2515 | 0.2500, 0.2500, 0.2500, 0.2499, 0.2500, 0.2500 |
+| output move over phase 1, before the step | `.ci/run` | | 0.75 to 0.97 mV |
+| OTA power at tt, ss_cold, ff_hot, schematic | `signoff sim signoff/papmod.toml ota` | 0.269, 0.229, 0.316 mW | 0.274, 0.229, 0.324 mW |
 
-The extraction adds the wiring of the summing nodes (about 100 fF to ground each), the OTA's
-input, folding and source nodes (52, 88 and 191 fF) and the outputs, which takes most of the
-settling margin at ss, 1.62 V, 125 C. The extraction about doubles the offset's spread; how much
-of that is the drawn asymmetry between the P and N wiring and how much the other mismatch draws
-of the extracted devices was not separated. The spread includes the solver's own noise, within
-13 uV on each of eight samples. The schematic int1 carries no wire loads, because it is the LVS
-reference, and its step gain reads 0.2571 at ff_hot, 125 C, over the 0.255 that the extraction
-meets at 0.2544.
+On the schematic the same settling reads 147.6 ns (`--schematic`), so the extraction adds about
+19 ns: the wiring of the summing nodes (about 100 fF to ground each), of the OTA's input, folding
+and source nodes (52, 88 and 197 fF) and of the outputs. The schematic int1 carries no wire
+loads, because it is the LVS reference. The group reruns behind E15 are made with `python3 -m
+papmod.groups`, which reruns the sample folders of a `signoff sim` with the kit's mismatch kept on
+one device group. The schematic offset of the earlier OTA (2026-12-23, `signoff sim
+signoff/papmod.toml offset --schematic`) spread within -0.052 to +0.087 mV at mean -/+3 sigma,
+against -0.132 to +0.168 mV extracted on that day; the schematic offset of the present OTA was not
+rerun.
 
 The block budgets are project rows, run by the same `make check`:
 
@@ -97,9 +105,9 @@ The block budgets are project rows, run by the same `make check`:
 | slowest phase edge (`clkgen_edge`) | at most 1 ns | 0.54 ns | 0.76 ns | 0.49 ns |
 | delayed phase lag (`clkgen_lag_min`, `_max`) | 2 to 5 ns | 3.17 ns | 4.42 ns | 2.82 ns |
 | clock generator power (`clkgen_power`) | at most 0.10 mW | 0.024 mW | 0.019 mW | 0.046 mW |
-| OTA gain over 0.5 to 1.3 V a side (`ota_gain`) | at least 60 dB | 67.6 dB | 67.0 dB | 65.8 dB |
-| OTA unity-gain frequency into int1's extracted load (`ota_gbw`) | at least 15 MHz | 25.7 MHz | 27.5 MHz | 25.2 MHz |
-| int1 OTA power (`ota_power`) | at most 0.30 mW | 0.269 mW | 0.229 mW | 0.316 mW, missed |
+| OTA gain over 0.5 to 1.3 V a side (`ota_gain`) | at least 60 dB | 64.5 dB | 63.5 dB | 62.6 dB |
+| OTA unity-gain frequency into int1's extracted load (`ota_gbw`) | at least 15 MHz | 22.8 MHz | 23.7 MHz | 22.7 MHz |
+| int1 OTA power (`ota_power`, and `ota_power_met` at tt and ss_cold) | at most 0.30 mW | 0.274 mW | 0.229 mW | 0.324 mW, missed |
 | comparator signed offset, mean -3 sigma and +3 sigma of 30 samples (`comp_offset`) | within ±10 mV | -3.87, +4.87 mV | | |
 | comparator hysteresis (`comp_hysteresis`) | at most 20 mV | 0.05 mV | 0.05 mV | 0.05 mV |
 | comparator decision for 0.1 mV (`comp_time`) | at most 50 ns | 5.3 ns | 9.4 ns | 3.6 ns |
@@ -108,14 +116,16 @@ The block budgets are project rows, run by the same `make check`:
 | virtual-ground NMOS at VCMI (`switch_vg`) | at most 1 kOhm | 461 Ohm | 504 Ohm | 472 Ohm |
 | REFP and REFN gates at their reference and at 0.9 V (`switch_refp`, `_refn`) | at most 1 kOhm | 344, 344 Ohm | 397, 385 Ohm | 331, 331 Ohm |
 | worst voltage across any bsw device over a cycle (`switch_stress`) | at most 2.0 V | 1.88 V | 1.94 V | 2.02 V, missed |
-| summing-node common mode in the first phase 2 after the internal reset, worst of the pin's three times (`reset_cm`) | within 50 mV | 29.1 mV | 35.3 mV | 25.0 mV |
-| highest Y over VDD from the pin's fall to the end of that phase 2, worst of the three times (`reset_y`) | at most 0.25 | 0.059 | 0.051 | 0.063 |
+| summing-node common mode in the first phase 2 after the internal reset, worst of the pin's three times (`reset_cm`) | within 50 mV | 26.5 mV | 30.9 mV | 19.0 mV |
+| highest Y over VDD from the pin's fall to the end of that phase 2, worst of the three times (`reset_y`) | at most 0.25 | 0.063 | 0.051 | 0.064 |
 | reset flip-flop setup and hold against the CLK fall (`rstsync_setup`, `_hold`) | at most 5 ns each | 0.07, 0.00 ns | 0.18, 0.04 ns | 0.01, 0.00 ns |
 
 The comparator's offset row samples at tt. A separate run at all three corners (`signoff sim
 signoff/papmod.toml comp`, before its sampled row was limited to tt) gave -3.9 to +4.9 mV, the
-widest at ss_cold. The two missed rows are pending with three recorded attempts each (Design
-failures, OTA power and Voltage stress across bsw devices). The crossings of process, supply and
+widest at ss_cold. The two missed rows are pending (Design failures, OTA power and Voltage
+stress across bsw devices). The stress row has three recorded attempts; the OTA power row had
+three on the earlier OTA and none on the present one, whose 30 uA tops and 90 uA tail draw
+0.297 mW at 1.98 V before any bias current. The crossings of process, supply and
 temperature outside these corners are recorded in the document Crossings.
 
 ## Pins
@@ -185,41 +195,38 @@ ngspice's analysis time of one run in the last `.ci/run`, eight runs in parallel
 
 | bench | circuit and stimulus | figures | core time a run |
 |---|---|---|---|
-| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` counted from the internal reset | error, value, code | 794 to 886 s (2.0 to 2.2 s a cycle) |
-| `offset` | int1, clkgen, rstsync, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 26 to 53 s |
-| `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, tau_ns, slew_v_per_us, step_gain | 78 to 104 s |
-| `settling` in `signoff/int1.toml` | the same step on int1 alone, phases and bias current from the bench | t_settle_ns, step_gain | 68 to 96 s |
-| `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 373 s |
+| `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` counted from the internal reset | error, value, code | 689 to 807 s (1.7 to 2.0 s a cycle) |
+| `offset` | int1, clkgen, rstsync, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 23 to 38 s |
+| `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, tau_ns, slew_v_per_us, step_gain (from the phase-2 end before the step to the end of the long phase 2), phase1_move_mv (the output's move from that phase-2 end to the fall of phase 1) | 57 to 93 s; the ten `settling_mismatch` samples 10.4 core-minutes together |
+| `settling` in `signoff/int1.toml` | the same step on int1 alone, phases and bias current from the bench | as `settling` | 68 to 77 s |
+| `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 265 s |
 | `stability` | each schematic OTA in each phase's network, Middlebrook double injection | pm_int1_deg, pm_int2_deg, pm_cm_deg | seconds |
-| `startup` | whole modulator, supply and IBIAS ramp over 10 us, no reset | cm_error_mv | 228 to 269 s |
-| `reset` | whole modulator, full-scale input, the RST pin at the start, middle and end of its window, 0.5 ns steps to the end of the first phase 2 after the internal reset falls | cm_error_mv, y_peak, release_after_pin_ns | 40 to 71 s |
+| `startup` | whole modulator, supply and IBIAS ramp over 10 us, no reset | cm_error_mv | 181 to 212 s |
+| `reset` | whole modulator, full-scale input, the RST pin at the start, middle and end of its window, 0.5 ns steps to the end of the first phase 2 after the internal reset falls | cm_error_mv, y_peak, release_after_pin_ns | 32 to 47 s |
 | `rstsync` | the reset flip-flop into its load on a 50 ns clock, setup and hold bisected at 21 ps steps | setup_ns, hold_ns, delay_ns | seconds |
 | `comp` | comparator with phase 1 from the bench, trip points by bisection | offset, hysteresis, decision time, power | seconds |
 | `switches` | every switch kind with its load, gear at 0.02 ns steps | resistances, stress | about 90 s |
 | `clkgen`, `ota` | one block with its load | the block budgets | seconds |
 | `noise` | Cs1 and Cs2 sampling through their switches, int1's OTA closed around its phase-2 capacitors, `.noise` integrated from 1 kHz | sampled and summing-node noise, estimates | seconds |
 | `model` (command) | `clkgen`, `ota`, `settling`, `offset`, `comp` and `noise` at the corner, capacitor ratios from the netlists, then the model | every parameter, sndr_osr256_db, sndr_osr64_db | 2 to 3 min |
-| `agreement` (command) | `clkgen`, `ota`, `settling` and `comp`, then the `density` deck at `SIGNOFF_VIN` and the model from the same reset | error (the `transfer` row at tt), density_diff and both densities | 12 to 17 min, 635 to 927 s of it the 400 cycles |
+| `agreement` (command) | `clkgen`, `ota`, `settling` and `comp`, then the `density` deck at `SIGNOFF_VIN` and the model from the same reset | error (the `transfer` row at tt), density_diff and both densities | 10 to 16 min, 497 to 853 s of it the 400 cycles |
 | `sinc3`, `sinc3_reset` (commands) | Icarus testbenches against the reference decimator | failures, words_checked, unknown_bits | 3 s |
 | `sinc3_flow` (command) | `flow/run.py`: the stock ORFS flow on sky130hd, then timing at both corners | violations, slacks, RST's slacks | 153 s on 2 cores |
 | `overload` (`records/papmod.toml`) | whole modulator, 1.1 times full scale for 100 cycles, then 0.4 V for 300 | recovery_cycles, peaks | about 15 min, not in CI |
 
-The last `.ci/run`, in a fresh clone with HOME empty on commit 2569f2c, took 59 min 46 s on 8
-cores and 397 core-minutes (`time`, user and system), against the 30-minute aim and the plan's 250
-core-minutes. On a machine of 2 cores that is about 216 minutes (the core-minutes over 2, plus the
-longest bench, an agreement run of about 17 minutes), over CI's two hours; the cost of a cycle is
-the next work on the design. Most of it is the 18 runs of 400 cycles on the extracted int1: 42
-core-minutes for the three `density` runs and 192 for the fifteen `agreement` transistor runs,
-whose block benches add about 24 more. The `transfer` row reads the agreement runs at tt, so the
-five `density` runs that it took before (about 65 core-minutes in the run before) are gone. The
-offset runs took 54 core-minutes, the nine `reset` runs 8 and the rest about 77. The 400-cycle runs
-took 1.6 to 2.3 s of one core a cycle with eight runs at a time, against 1.4 to 1.9 s in the run
-before on commit 897e255 (53 min 3 s, 387 core-minutes). The difference is not in the circuit: 23
-cycles of the density deck at tt ran 4228 timepoints in 37.6 s before the reset change and 4236 in
-38.3 s after it, one run at a time. None of the solver settings that would halve a cycle held the
-integrator states (Design failures, CI time), and the overrun stands in `signoff/pending`. After
-that run the flow's RST slack report moved into its corner-slack session (`signoff sim
-signoff/papmod.toml sinc3_flow` gave the same figures) and the documents changed.
+The last `.ci/run`, in a fresh clone with HOME empty on commit ae690d7, took 51 min 43 s on 8
+cores and 363 core-minutes (`time`, user and system), against the 30-minute aim and the plan's 250
+core-minutes. On a machine of 2 cores that is about 198 minutes (the core-minutes over 2, plus the
+longest bench, an agreement run of about 16 minutes), over CI's two hours; the cost of a cycle is
+the next work on the design. Most of it is the 18 runs of 400 cycles on the extracted int1: 38
+core-minutes for the three `density` runs and 179 for the fifteen `agreement` transistor runs,
+whose block benches add about 22 more. The 93 offset runs took 42 core-minutes, the sixteen
+settling runs 18 (10.4 of them the ten samples of the new `settling_mismatch` row), the nine
+`reset` runs 6 and the rest about 58. The 400-cycle runs took 1.2 to 2.1 s of one core a cycle
+with eight runs at a time, against 1.6 to 2.3 s in the run before on commit 2569f2c (59 min 46 s,
+397 core-minutes). None of the solver settings that would halve a cycle held the integrator states
+(Design failures, CI time), and the overrun stands in `signoff/pending`. After that run only the
+documents, the datasheet's plots and the layout picture changed.
 
 ## Model
 
@@ -235,14 +242,14 @@ after 1024 decisions from reset, with a fixed noise seed.
 
 | parameter | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| int1 step gain | `settling` | 0.2533 | 0.2523 | 0.2542 |
-| OTA gain, both integrators | `ota` | 67.6 dB | 67.0 dB | 65.8 dB |
-| int1 tail time constant | `settling` | 11.9 ns | 12.1 ns | 11.6 ns |
-| int1 slew rate that gives the measured settling | `settling` | 3.42 V/us | 2.83 V/us | 4.04 V/us |
+| int1 step gain, phase-2 end to phase-2 end | `settling` | 0.2500 | 0.2500 | 0.2500 |
+| OTA gain, both integrators | `ota` | 64.5 dB | 63.5 dB | 62.6 dB |
+| int1 tail time constant | `settling` | 12.6 ns | 12.4 ns | 12.7 ns |
+| int1 slew rate that gives the measured settling | `settling` | 4.88 V/us | 4.10 V/us | 5.57 V/us |
 | phase length | `clkgen` | 235.7 ns | 232.4 ns | 236.8 ns |
-| int1 input offset | `offset` | -0.022 mV | -0.027 mV | -0.037 mV |
-| int1 noise per sample, input-referred (estimate) | `noise` | 139 uV | 116 uV | 168 uV |
-| int2 noise per sample (estimate) | `noise` | 175 uV | 147 uV | 214 uV |
+| int1 input offset | `offset` | -0.018 mV | -0.028 mV | -0.026 mV |
+| int1 noise per sample, input-referred (estimate) | `noise` | 141 uV | 116 uV | 171 uV |
+| int2 noise per sample (estimate) | `noise` | 171 uV | 142 uV | 211 uV |
 | comparator offset, hysteresis | `comp` | 0, 0.05 mV | 0, 0.05 mV | 0, 0.05 mV |
 | Cs2/Ci2, Cd2/Ci2 | `blocks/int2.spice` | 0.5, 0.25 | | |
 
@@ -284,9 +291,9 @@ OTA. Each part is a file beside it, drawn with klayout.db through the primitives
 
 | part | file | contents |
 |---|---|---|
-| capacitor array | `capacitors.py` | 56 units of 0.5 pF in 8 columns of 7, common-centroid for each side's ratio and for the P-N pair, a ring of 34 dummies on VSS, a ground trunk or bus beside every plate net that meets a virtual ground |
+| capacitor array | `capacitors.py` | 56 units of 0.5 pF in 8 columns of 7, common-centroid for each side's ratio and for the P-N pair, a ring of 34 dummies on VSS, a ground trunk or bus beside every plate net that meets a virtual ground and between each bottom-plate trunk and its own side's output |
 | switch cells | `switches.py` | bsw, dac and the bank of virtual-ground, plate and reset switches, row cells 12 um high with shared rails, the P and N halves of the bank mirrored |
-| OTA | `ota.py` | input pair in two rows (ABBA over BAAB) with dummies in its own well, mirrored current sources and cascodes, CMFB capacitors and switches mirrored between P and N |
+| OTA | `ota.py` | input pair in two rows (ABBA over BAAB) with dummies in its own well, the tail, tops and reference interleaved in one row of 10/0.5 units with end dummies, the sinks in one row with the CMFB reference diode at its end, cascodes, CMFB capacitors and switches mirrored between P and N |
 
 Ports are labelled on metal in the top cell. The summing-node and OTA-input nets come down from
 the array on metal 4 over the switch bank, away from the clocks, which run at the far side of
@@ -320,8 +327,8 @@ every corner with its first integrator extracted, the model meets both SNDR rows
 the transistors within one decision of 400, and the decimator passes its bench, reset test and
 flow. The four planted faults are caught: the clock generator's by the gap row, the layout's by
 int1's LVS, Cs1 of eight units by the OSR-256 SNDR row, and the comb slip by the decimator bench.
-What is not met is listed in `signoff/pending` with its reason: the int1 OTA's power and the bsw
-voltage stress at ff_hot, each with three recorded attempts, and the CPU time of the 400-cycle
-runs and of CI.
+What is not met is listed in `signoff/pending` with its reason: the int1 OTA's power at ff_hot
+(three recorded attempts on the earlier OTA), the bsw voltage stress at ff_hot (three recorded
+attempts), and the CPU time of the 400-cycle runs and of CI.
 
 The design review and the design failures met on the way are in `doc/`.
