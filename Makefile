@@ -69,7 +69,7 @@ sweep: setup
 records: setup extract
 	rm -rf build/records
 	signoff sim records/papmod.toml overload --corner tt -j 1 --out build/records/overload
-	signoff sim records/papmod.toml settling --corner ss_cold --at temp=125 -j 1 --out build/records/settling
+	signoff sim records/papmod.toml settling --corner ss_cold --at temp=125 --samples 0 -j 1 --out build/records/settling
 	signoff sim records/papmod.toml model --corner ff_hot -j 1 --out build/records/model
 
 # the datasheet's plots from the last signoff run (RUN), make records and make sweep

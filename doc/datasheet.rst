@@ -282,8 +282,8 @@ Dynamic range
 -------------
 
 With the block parameters of ff_hot the model's SNDR peaks at 88.8 dB at -5 dBFS at OSR 256 and
-69.9 dB at OSR 64, and falls to 0 dB near -95 dBFS and -80 dBFS. At 0 dBFS the loop overloads,
-and the SNDR falls to 54 and 37 dB. The sweep runs in 5 dB steps and is not part of CI.
+69.8 dB at OSR 64, and falls to 0 dB near -95 dBFS and -80 dBFS. At 0 dBFS the loop overloads,
+and the SNDR falls to 55 and 35 dB. The sweep runs in 5 dB steps and is not part of CI.
 
 Beyond full scale
 -----------------

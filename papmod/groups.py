@@ -1,10 +1,9 @@
-"""Rerun a signoff bench run with the kit's mismatch kept on one device group, or with a fixed
-threshold shift on that group.
+"""Reruns of a signoff sim run folder with the kit's mismatch kept on one device group, or a fixed
+threshold shift on it.
 
-The run folder of `signoff sim` holds the deck (run.sp) and its netlist (cells.spice). A copy of the
-kit's transistor and MIM models gains two instance parameters, mm (scales the mismatch draw) and
-dvt (volts added to the threshold shift), and every device outside the group gets mm=0. Each
-instance still draws its random number, so a device keeps the draw that it had in the full run.
+A copy of the kit's models gains the instance parameters mm (scales the mismatch draw) and dvt
+(added to the threshold shift). Every instance still draws its random number, so a device outside
+the group, set to mm=0, leaves the others with the draws that they had in the full run.
 """
 
 import argparse

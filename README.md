@@ -178,10 +178,12 @@ not there. `make datasheet` installs matplotlib.
 | `make records` | the transistor records behind the datasheet's plots (overload and recovery at tt, the settling step at ss, 1.62 V, 125 C) and the model's parameters at ff_hot; not run by CI |
 | `make datasheet` | the datasheet's plots, from the last `signoff run` (`RUN=`), `make records` and `make sweep` |
 
-`.ci/run` calls `make check`. In a fresh clone with HOME empty on 2026-12-24, `make convert
-VIN=0.25` (19 minutes, a density of 0.6575 against 0.65625 ideal), `make layout`, `make extract`,
-`make test`, `make plot` and `make sweep` ran as the table says; `make crossings`, `make records`
-and `make datasheet` were not run there.
+`.ci/run` calls `make check`. In a fresh clone with HOME empty on 2026-12-24, before the present
+OTA, `make convert VIN=0.25` (19 minutes, a density of 0.6575 against 0.65625 ideal), `make layout`,
+`make extract`, `make test`, `make plot` and `make sweep` ran as the table says. On 2026-12-25 the
+last `.ci/run` ran `make check` in a fresh clone with HOME empty, and `make plot`, `make records`,
+`make sweep` and `make datasheet` ran in the working tree on the same commit; `make convert` and
+`make crossings` were not run on the present OTA.
 
 ## Benches
 
@@ -259,8 +261,8 @@ the first one's gain. The comparator's offset of the nominal schematic is zero, 
 comparator offset is that of a symmetric circuit. The model starts from the comparator's reset
 preset, Y = 0, as the transistors do. `make sweep
 PARAMS=build/records/model/spec/model/ff_hot/parameters.json`, after `make records`, gave a peak of
-88.8 dB at -5 dBFS and 0 dB at about -95 dBFS at OSR 256, and 69.9 dB at -5 dBFS and 0 dB near
--80 dBFS at OSR 64. At 0 dBFS the loop overloads and the sweep reads 54 and 37 dB, which the
+88.8 dB at -5 dBFS and 0 dB at about -95 dBFS at OSR 256, and 69.8 dB at -5 dBFS and 0 dB near
+-80 dBFS at OSR 64. At 0 dBFS the loop overloads and the sweep reads 55 and 35 dB, which the
 datasheet shows.
 
 ## Decimator
