@@ -16,19 +16,19 @@ MODELS = {
     "models_fet.spice": ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"],
     "models_capacitors.spice": ["sky130_fd_pr__cap_mim_m3_1"],
 }
-DEVICE = re.compile(r"^(x\S+)\s+(.*?)\s(sky130_fd_pr__(?:nfet_01v8|pfet_01v8|cap_mim_m3_1))(\s.*)?$", re.I)
+DEVICE = re.compile(r"^x\S+\s+(.*?)\s(sky130_fd_pr__(?:nfet_01v8|pfet_01v8|cap_mim_m3_1))(?:\s.*)?$", re.I)
 
 
 def patch_models(text, names):
     """Add mm and dvt to each named subcircuit of the kit's model file."""
-    out, inside = [], None
+    out, inside = [], False
     for line in text.splitlines():
         head = line.split()
         if len(head) >= 2 and head[0].lower() == ".subckt" and head[1] in names:
-            inside = head[1]
+            inside = True
             line += " mm=1 dvt=0"
         elif inside and head[:1] == [".ends"]:
-            inside = None
+            inside = False
         elif inside:
             line = line.replace("MC_MM_SWITCH*AGAUSS", "MC_MM_SWITCH*mm*AGAUSS")
             if line.lstrip("+ ").startswith("delvto") and line.rstrip().endswith("}"):
@@ -84,10 +84,10 @@ def mask_netlist(text, group, shift):
             subckt = None
         match = DEVICE.match(line)
         if match and subckt is not None:
-            nodes = match.group(2).split()
-            if classify(subckt, nodes, match.group(3)) in group:
+            nodes, model = match.group(1).split(), match.group(2)
+            if classify(subckt, nodes, model) in group:
                 kept += 1
-                if shift and "cap_mim" not in match.group(3):
+                if shift and "cap_mim" not in model:
                     line += f" dvt={shift}"
             else:
                 line += " mm=0"
