@@ -14,6 +14,8 @@ CORNERS = [
     ("ff_passives_high", "ff, 1.98 V, 125 C, R and C high"),
 ]
 
+# The first paragraph names the day and the OTA of the run the table is written from; the OTA
+# sentence is rewritten by hand with each new run of make crossings, as the misses below are.
 HEAD = """Crossings
 =========
 
@@ -21,7 +23,9 @@ The sign-off corners are tt, ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_ho
 125 C, R and C low). Each block's benches were also run once at the crossings of process,
 supply and temperature that these leave out, with int1 extracted and no mismatch, by
 ``make crossings`` (configuration ``crossings/papmod.toml``, which CI does not run) on {day}.
-This file is written from that run by ``crossings/table.py``.
+This file is written from that run by ``crossings/table.py``. The table is of the int1 OTA
+before commit ae690d7, whose tail the CMFB set; the present OTA, with its tail mirrored from IB
+and the CMFB on the sinks, has not been run at these crossings.
 
 Each entry is the figure of the row at that crossing, with its unit and limit in the first
 columns. A figure marked *missed* failed its row there. The offset row without mismatch

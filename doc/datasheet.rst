@@ -145,7 +145,8 @@ path from RST at the slow library, which the pin's 5 ns of setup before the CLK 
      - ss_cold
      - ff_hot
      - Source
-   * - Input-referred offset, mean -/+ 3 sigma of 30 mismatch samples
+   * - Input-referred offset, decision held at its reset value (Y = 0), mean -/+ 3 sigma of 30
+       mismatch samples
      - within ±0.5 mV
      - -0.102, +0.065 mV
      - -0.095, +0.042 mV
@@ -153,9 +154,9 @@ path from RST at the slow library, which the pin's 5 ns of setup before the CLK 
      - extracted int1
    * - Offset, stretch
      - within ±0.2 mV
-     - met
-     - met
-     - met
+     - met with Y = 0, missed with Y = 1
+     - met with Y = 0, missed with Y = 1
+     - met with Y = 0, missed with Y = 1
      - extracted int1
    * - Bit density error at +0.4 V, 400 cycles from reset
      - at most 0.01
@@ -196,7 +197,7 @@ path from RST at the slow library, which the pin's 5 ns of setup before the CLK 
    * - SNDR at OSR 256, stretch
      - at least 90 dB
      - missed
-     - met
+     - missed (see Noise)
      - missed
      - model
    * - SNDR at OSR 64, -6 dBFS, 4 kHz
@@ -272,6 +273,11 @@ path from RST at the slow library, which the pin's 5 ns of setup before the CLK 
      -
      - OpenROAD flow
 
+The offset is read with the comparator's decision held at its reset value, Y = 0, and REFP =
+REFN = VCM. Runs of the same deck with Y held at 1, which no bench of CI makes, read the drawn
+int1 higher, while the schematic int1 reads the same in both states. The offset figures above
+are of the decision at 0, and the stretch offset row is missed with the decision at 1.
+
 The int1 OTA's own power (0.324 mW at ff_hot against the 0.30 mW budget, met at tt and ss_cold)
 and the voltage across bsw devices (2.025 V at ff_hot against 2.0 V) are block budgets that are
 not met. The design failures record three attempts on the stress, and three on the power of the
@@ -311,8 +317,13 @@ ngspice's transient has no device noise, so the noise in the model is an estimat
 sample. Cs1 samples in phase 1 through a bootstrapped input device and a virtual-ground device,
 and the integrated noise across it is the kT/C figure. C4, of the same size and with the same
 switches, is taken to add as much. The summing nodes of the first integrator are integrated in
-phase 2 with its OTA closed around its capacitors. The second integrator's Cs2 is counted in
-both phases. The figures below are from the ``model`` runs of the last ``.ci/run``.
+phase 2 with its OTA closed around its capacitors, and that phase-2 network joins the
+capacitors' plates to the summing nodes and the reference without switches, so the noise of
+int1's phase-2 switches is left out of the estimate. The switches are most resistive at
+ss_cold (the README's block budgets), where the estimate reads lowest, so that column is the
+least certain. A static ``.noise`` also counts the OTA's low-frequency noise, which the
+auto-zero partly removes. The second integrator's Cs2 is counted in both phases. The figures
+below are from the ``model`` runs of the last ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -340,8 +351,9 @@ both phases. The figures below are from the ``model`` runs of the last ``.ci/run
      - 211.1
 
 At OSR 256 the first integrator's estimate gives 8.8 uV (tt) to 10.7 uV (ff_hot) in band
-against a -6 dBFS input of 0.283 V rms. The 90 dB stretch row would need the noise of about
-4 pF for Cs1 and C4.
+against a -6 dBFS input of 0.283 V rms. The 90 dB stretch row is missed at every corner: the
+model reads above it only at ss_cold, by 1.1 dB, on the estimate that leaves out the phase-2
+switches. It would need the noise of about 4 pF for Cs1 and C4.
 
 Plots
 -----
@@ -367,8 +379,8 @@ the PNG files in ``doc/`` are its output.
 
 .. figure:: offset.png
 
-   Offset of the extracted int1 over 30 mismatch samples at ff_hot, from the ``offset`` runs
-   of the last ``.ci/run``.
+   Offset of the extracted int1 over 30 mismatch samples at ff_hot, decision held at Y = 0, from
+   the ``offset`` runs of the last ``.ci/run``.
 
 .. figure:: settling.png
 
@@ -391,6 +403,6 @@ These stay open in ``signoff/pending``:
 
 - the int1 OTA's power at ff_hot, 0.324 mW against 0.30 mW;
 - the voltage across bsw devices at ff_hot, 2.025 V against 2.0 V, and 2.076 V at the 1.98 V,
-  -40 C crossings;
+  -40 C crossings (``make crossings`` on the OTA before commit ae690d7);
 - the CPU time: the 400-cycle runs take 1.2 to 2.1 s of one core a cycle against 1 s, and the
   whole of CI takes 52 minutes and 363 core-minutes on 8 cores against 30 minutes.

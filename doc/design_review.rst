@@ -9,7 +9,8 @@ kind found while the first circuits were simulated, kept here because they chang
 C1 to C9 are the review of the work on corners, mismatch and the drawn first integrator. Rows D1 to
 D3 are faults found while the model and the decimator were built. Rows E1 to E17 are the review of
 the landed design, read from its circuits, layout, benches and CI runs; E1, E3, E4, E7, E11 and E15
-are taken here, and the others wait for the work that answers them.
+are taken here, and the others wait for the work that answers them. Row F1 corrects the
+documents alone, and its state reads *mended*.
 
 The state column reads *covered* when the named bench runs in CI at every corner and holds its
 row, and *pending* when the figure is measured but listed in ``signoff/pending`` with its reason.
@@ -356,3 +357,10 @@ loads set from that extraction.
        --group NAME --out DIR`` on the sample folders of ``signoff sim signoff/papmod.toml
        settling --corner ss_cold --at temp=125 --samples 10 --seed 777``.
      - covered
+   * - F1
+     - Offset given without its held decision; stretch SNDR called met on a noise estimate
+       without phase-2 switches; Crossings, of the earlier OTA, read as current.
+     - minor
+     - Each condition stated; stretch rows written missed.
+     - Offset and noise decks read.
+     - mended

@@ -40,7 +40,7 @@ the schematic OTA in each phase's network.
 |---|---|---|---|---|
 | bit density error from ideal at +0.4 V, 400 cycles from reset (`density`) | at most 0.01 | 0 | 0 | 0 |
 | bit density error at -0.6, -0.3, 0.05, 0.3 and 0.6 V, from the agreement bench's transistor runs (`transfer`) | at most 0.01 | 0.0025, 0, 0.00125, 0, 0 | | |
-| input offset, mean -3 sigma and mean +3 sigma of 30 mismatch samples, extracted (`offset`) | within ±0.5 mV | -0.102, +0.065 mV | -0.095, +0.042 mV | -0.143, +0.101 mV |
+| input offset with the comparator's decision held at its reset value (Y = 0), mean -3 sigma and mean +3 sigma of 30 mismatch samples, extracted (`offset`) | within ±0.5 mV | -0.102, +0.065 mV | -0.095, +0.042 mV | -0.143, +0.101 mV |
 | offset bench reading a 2 mV input (`offset_known`) | 1.9 to 2.1 mV | 1.981 mV | 1.970 mV | 1.973 mV |
 | first integrator settling to 0.1% at -40 C and 125 C, extracted (`settling`) | at most 200 ns | 123.2, 143.6 ns | 145.5, 167.0 ns | 105.8, 124.9 ns |
 | the same, int1 alone with bench phases (`settling_alone`, `signoff/int1.toml`) | at most 200 ns | 127.5, 147.1 ns | 147.8, 168.9 ns | 111.4, 129.4 ns |
@@ -58,14 +58,20 @@ the schematic OTA in each phase's network.
 | unknown output bits after reset in Icarus (`sinc3_reset`) | 0 | 0 | | |
 | routing and antenna violations, worst setup and hold slack at slow and fast with 5% derate (`sinc3_route`, `_setup`, `_hold`) | 0, at least 0, at least 0 | 0, 4.37 ns, 0.164 ns | | |
 
-The stretch offset row (within ±0.2 mV) is met on the extraction. The stretch SNDR row (90 dB at
-OSR 256) is met at ss_cold only; it is printed and gates nothing, and would need Cs1 and C4 of
-about 4 pF. The model and agreement benches receive int1's extraction through signoff's
-netlist, like the deck benches. The decimator rows run once, at no corner: Icarus has none, and
-the flow times its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries. `signoff run
-signoff/int1.toml` ends `SIGNOFF PASS`: zero DRC errors in the kit's KLayout deck and Magic's
-rules and an LVS match for int1 and for the OTA, bsw and dac drawn inside it, `settling_alone` at
-every corner, and the planted layout fault (one Cs1 unit on the wrong plate) caught by LVS.
+The offset bench holds the comparator's decision at its reset value, Y = 0, and its figures are
+of that state alone. Runs of the same deck with Y held at 1, which no bench of CI makes, read the
+drawn int1 higher, while the schematic int1 reads the same in both states. The stretch offset
+row (within ±0.2 mV) is met on the extraction with the decision at 0 and missed with the
+decision at 1. The stretch SNDR row (90 dB at OSR 256) is missed at every corner: the model
+reads above 90 dB only at ss_cold, by 1.1 dB, on a noise estimate that leaves out int1's phase-2
+switches (datasheet, Noise). Both stretch rows are printed and gate nothing, and the SNDR row
+would need Cs1 and C4 of about 4 pF. The model and agreement benches receive int1's extraction
+through signoff's netlist, like the deck benches. The decimator rows run once, at no corner:
+Icarus has none, and the flow times its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) libraries. `signoff run signoff/int1.toml` ends `SIGNOFF PASS`: zero DRC errors in the
+kit's KLayout deck and Magic's rules and an LVS match for int1 and for the OTA, bsw and dac drawn
+inside it, `settling_alone` at every corner, and the planted layout fault (one Cs1 unit on the
+wrong plate) caught by LVS.
 
 ### Settling, its spread and the step gain
 
@@ -126,7 +132,8 @@ widest at ss_cold. The two missed rows are pending (Design failures, OTA power a
 stress across bsw devices). The stress row has three recorded attempts; the OTA power row had
 three on the earlier OTA and none on the present one, whose 30 uA tops and 90 uA tail draw
 0.297 mW at 1.98 V before any bias current. The crossings of process, supply and
-temperature outside these corners are recorded in the document Crossings.
+temperature outside these corners are recorded in the document Crossings, whose table is of the
+int1 OTA before commit ae690d7; the present OTA has not been run at these crossings.
 
 ## Pins
 
@@ -198,7 +205,7 @@ ngspice's analysis time of one run in the last `.ci/run`, eight runs in parallel
 | bench | circuit and stimulus | figures | core time a run |
 |---|---|---|---|
 | `density` | whole modulator, 3 reset cycles, 400 cycles at `vin` counted from the internal reset | error, value, code | 689 to 807 s (1.7 to 2.0 s a cycle) |
-| `offset` | int1, clkgen, rstsync, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 23 to 38 s |
+| `offset` | int1, clkgen, rstsync, bias and int2's sampling network, inputs at VCM, REFP = REFN = VCM, Y and YB held by sources at the comparator's reset preset (Y = 0), 3 cycles then the drift over 8, over Cs1/Ci1 | vos_mv | 23 to 38 s |
 | `settling` | int1 with the same load, four running cycles, then -0.8 V against y = +1, read to the end of a 1.2 us phase 2 | t_settle_ns, tau_ns, slew_v_per_us, step_gain (from the phase-2 end before the step to the end of the long phase 2), phase1_move_mv (the output's move from that phase-2 end to the fall of phase 1) | 57 to 93 s; the ten `settling_mismatch` samples 10.4 core-minutes together |
 | `settling` in `signoff/int1.toml` | the same step on int1 alone, phases and bias current from the bench | as `settling` | 68 to 77 s |
 | `power` | whole modulator at -6 dBFS, 16 kHz, average over 100 cycles after 50 | total_mw | 265 s |
@@ -209,7 +216,7 @@ ngspice's analysis time of one run in the last `.ci/run`, eight runs in parallel
 | `comp` | comparator with phase 1 from the bench, trip points by bisection | offset, hysteresis, decision time, power | seconds |
 | `switches` | every switch kind with its load, gear at 0.02 ns steps | resistances, stress | about 90 s |
 | `clkgen`, `ota` | one block with its load | the block budgets | seconds |
-| `noise` | Cs1 and Cs2 sampling through their switches, int1's OTA closed around its phase-2 capacitors, `.noise` integrated from 1 kHz | sampled and summing-node noise, estimates | seconds |
+| `noise` | Cs1 and Cs2 sampling through their switches, int1's OTA closed around its phase-2 capacitors, whose plates are joined to the summing node and the reference without switches, `.noise` integrated from 1 kHz | sampled and summing-node noise, estimates | seconds |
 | `model` (command) | `clkgen`, `ota`, `settling`, `offset`, `comp` and `noise` at the corner, capacitor ratios from the netlists, then the model | every parameter, sndr_osr256_db, sndr_osr64_db | 2 to 3 min |
 | `agreement` (command) | `clkgen`, `ota`, `settling` and `comp`, then the `density` deck at `SIGNOFF_VIN` and the model from the same reset | error (the `transfer` row at tt), density_diff and both densities | 10 to 16 min, 497 to 853 s of it the 400 cycles |
 | `sinc3`, `sinc3_reset` (commands) | Icarus testbenches against the reference decimator | failures, words_checked, unknown_bits | 3 s |
@@ -255,7 +262,8 @@ after 1024 decisions from reset, with a fixed noise seed.
 | comparator offset, hysteresis | `comp` | 0, 0.05 mV | 0, 0.05 mV | 0, 0.05 mV |
 | Cs2/Ci2, Cd2/Ci2 | `blocks/int2.spice` | 0.5, 0.25 | | |
 
-The noise figures are estimates from `.noise`, because ngspice's transient has no device noise.
+The noise figures are estimates from `.noise`, because ngspice's transient has no device noise,
+and leave out the noise of int1's phase-2 switches (datasheet, Noise).
 The second integrator's OTA is the first one's design at half its current, and the model gives it
 the first one's gain. The comparator's offset of the nominal schematic is zero, so the model's
 comparator offset is that of a symmetric circuit. The model starts from the comparator's reset
