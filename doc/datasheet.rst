@@ -404,5 +404,6 @@ These stay open in ``signoff/pending``:
 - the int1 OTA's power at ff_hot, 0.324 mW against 0.30 mW;
 - the voltage across bsw devices at ff_hot, 2.025 V against 2.0 V, and 2.076 V at the 1.98 V,
   -40 C crossings (``make crossings`` on the OTA before commit ae690d7);
-- the CPU time: the 400-cycle runs take 1.2 to 2.1 s of one core a cycle against 1 s, and the
-  whole of CI takes 52 minutes and 363 core-minutes on 8 cores against 30 minutes.
+- the CPU time: the 400-cycle runs took 1.2 to 2.5 s of one core a cycle against 1 s, and the
+  whole of CI 52 to 63 minutes and 363 to 440 core-minutes on 8 cores against 30 minutes, in
+  the last two runs of ``.ci/run`` (README, Benches).

@@ -235,7 +235,11 @@ settling runs 18 (10.4 of them the ten samples of the new `settling_mismatch` ro
 with eight runs at a time, against 1.6 to 2.3 s in the run before on commit 2569f2c (59 min 46 s,
 397 core-minutes). None of the solver settings that would halve a cycle held the integrator states
 (Design failures, CI time), and the overrun stands in `signoff/pending`. After that run only the
-documents, the datasheet's plots and the layout picture changed.
+documents, the datasheet's plots and the layout picture changed. The `.ci/run` on commit
+25c7a0b, where only documents had changed since, gave every figure the same and took 62 min 57 s
+and 440 core-minutes on 8 cores (about 236 minutes projected on 2 cores): every bench ran slower
+on the same decks, the power run 438 s against 265 s and the 400-cycle runs 1.7 to 2.5 s of one
+core a cycle, and the cause was not looked into.
 
 ## Model
 
