@@ -239,7 +239,8 @@ documents, the datasheet's plots and the layout picture changed. The `.ci/run` o
 25c7a0b, where only documents had changed since, gave every figure the same and took 62 min 57 s
 and 440 core-minutes on 8 cores (about 236 minutes projected on 2 cores): every bench ran slower
 on the same decks, the power run 438 s against 265 s and the 400-cycle runs 1.7 to 2.5 s of one
-core a cycle, and the cause was not looked into.
+core a cycle, and the cause was not looked into. After that run only this record and the
+reasons in `signoff/pending` changed.
 
 ## Model
 
